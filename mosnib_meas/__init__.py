@@ -1,0 +1,1 @@
+"""Measurements of mosnib's benches: spectra, DC fits, noise and offset."""
