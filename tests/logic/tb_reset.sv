@@ -1,0 +1,56 @@
+// Reset test: every output of the SAR logic is 0 or 1 from reset onwards.
+
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  localparam real HALF_PERIOD = 62.5;
+  localparam int  CONVERSIONS = 4;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       range_sel = 1'b0;
+  logic       comp = 1'b0;
+  logic [9:0] dout;
+  logic       done, track_h, track_l, top_on, latch_clk;
+  logic [9:0] up, dn;
+  logic       up_dummy, dn_dummy;
+
+  sar_logic dut (.*);
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // Alternating decisions exercise both values of every code bit.
+  always @(posedge latch_clk) #12 comp = ~comp;
+
+  // MONITOR
+  wire [36:0] outputs = {dout, done, track_h, track_l, top_on, latch_clk,
+                         up, dn, up_dummy, dn_dummy};
+  logic [36:0] unknown = '0;
+  bit          watching = 0;
+  int          samples = 0;
+
+  task automatic sample();
+    for (int i = 0; i < 37; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
+    samples++;
+  endtask
+
+  always @(outputs) if (watching) sample();
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #1 watching = 1;
+    sample();
+    repeat (4) @(posedge clk);
+    #20 rst_n = 1'b1;
+    repeat (16 * CONVERSIONS + 2) begin
+      @(posedge clk) #1 sample();
+      @(negedge clk) #1 sample();
+    end
+    $display("samples = %0d", samples);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish(0);
+  end
+
+endmodule
