@@ -1,0 +1,34 @@
+mosnib sampler_narrow: held top-plate voltage of the sampling network, 0.8 Vpp narrow range at 242.1875 kHz
+.param wide=0 vpp=0.8 fin=242.1875k
+.include benches/sampler_common.sp
+
+* INPUT, 100 OHM A SIDE
+vinp_src inp_src 0 sin({vcmi} {vpp/4} {fin})
+vinn_src inn_src 0 sin({vcmi} {-vpp/4} {fin})
+rinp inp_src vinp 100
+rinn inn_src vinn 100
+
+.options reltol=1e-4
+.control
+set num_threads=1
+save v(top_p) v(top_n)
+tran 50n 130.25u 0 5n
+
+* READOUT
+* Each conversion is read 50 ns before the next one starts to track, on the 50 ns
+* grid of linearize. The record starts at the third conversion, once the bootstrap
+* capacitors have settled.
+let vx = v(top_p) - v(top_n)
+linearize vx
+let record = vector(64)
+let n = 0
+while n < 64
+  let record[n] = vx[4 + 40 * (n + 2)]
+  let n = n + 1
+end
+set source = $curplot
+setplot new
+let record = {$source}.record
+wrdata sampler.txt record
+.endc
+.end
