@@ -4,7 +4,7 @@ set -eu
 work="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$work"
 
-iverilog -g2012 -o "$work/tb_reset.vvp" rtl/sar_logic.sv tests/logic/tb_reset.sv
+iverilog -g2012 -I tests/logic -o "$work/tb_reset.vvp" rtl/sar_logic.sv tests/logic/tb_reset.sv
 vvp -n "$work/tb_reset.vvp" > "$work/tb_reset.log"
 cat "$work/tb_reset.log"
 

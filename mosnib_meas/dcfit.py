@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .arrays import finite_pair
+
 
 def fit_errors_lsb(vin, codes, lsb):
     """Residuals, in LSB, of codes against a least-squares line through vin.
@@ -9,14 +11,7 @@ def fit_errors_lsb(vin, codes, lsb):
     The ideal transfer is code = vin / lsb + 511.5 (offset binary); a gain and offset
     fit takes out both, and what is left is each point's error in LSB.
     """
-    vin = np.asarray(vin, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if vin.ndim != 1 or vin.shape != codes.shape:
-        raise ValueError("vin and codes must be 1-D arrays of one length")
-    if vin.size < 3:
-        raise ValueError("at least three points are needed for a gain and offset fit")
-    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(codes))):
-        raise ValueError("non-finite input or code")
+    vin, codes = finite_pair(vin, codes, ("vin", "codes"), 3)
     if lsb <= 0:
         raise ValueError("the LSB must be positive")
     if np.ptp(vin) == 0:

@@ -2,16 +2,11 @@
 
 import numpy as np
 
+from .arrays import finite_pair
+
 
 def _checked(freq_hz, density):
-    freq = np.asarray(freq_hz, dtype=float)
-    dens = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != dens.shape:
-        raise ValueError("frequency and density must be 1-D arrays of one length")
-    if freq.size < 2:
-        raise ValueError("at least two frequency points are needed")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(dens))):
-        raise ValueError("non-finite frequency or density")
+    freq, dens = finite_pair(freq_hz, density, ("frequency", "density"), 2)
     if np.any(np.diff(freq) <= 0):
         raise ValueError("frequencies must rise strictly")
     if freq[0] <= 0:

@@ -64,7 +64,7 @@ def synthesise(work):
 def gate_level_image(work, netlist, bench, top):
     """Compile a testbench around the mapped netlist with the cells' functional models."""
     image = work / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.02", "-s", top,
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.02", "-I", str(bench.parent), "-s", top,
          "-o", str(image), *map(str, CELL_MODELS), str(netlist), str(bench)],
         work, f"{top}.iverilog.log")
     return image

@@ -33,7 +33,7 @@ def run_bench(name, sources=RTL, work=ROOT / "build" / "logic", options=()):
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{name}.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", *options, "-s", name, "-o", str(image),
+        ["iverilog", "-g2012", *options, "-I", str(BENCHES[name].parent), "-s", name, "-o", str(image),
          *map(str, sources), str(BENCHES[name])],
         check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image)], check=True, cwd=work,

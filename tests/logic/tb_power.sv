@@ -7,21 +7,7 @@ module tb_power;
   localparam real HALF_PERIOD = 62.5;  // 8 MHz
   localparam int  CONVERSIONS = 8;
 
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       range_sel = 1'b0;
-  logic       comp = 1'b0;
-  logic [9:0] dout;
-  logic       done, track_h, track_l, top_on, latch_clk;
-  logic [9:0] up, dn;
-  logic       up_dummy, dn_dummy;
-
-  sar_logic dut (
-    .clk, .rst_n, .range_sel, .comp, .dout, .done, .track_h, .track_l,
-    .top_on, .latch_clk, .up, .dn, .up_dummy, .dn_dummy
-  );
-
-  always #(HALF_PERIOD) clk = ~clk;
+  `include "sar_logic_harness.svh"
 
   // COMPARATOR
   // A full-scale sine sampled at the conversion rate gives typical code activity.

@@ -7,18 +7,7 @@ module tb_reset;
   localparam real HALF_PERIOD = 62.5;
   localparam int  CONVERSIONS = 4;
 
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       range_sel = 1'b0;
-  logic       comp = 1'b0;
-  logic [9:0] dout;
-  logic       done, track_h, track_l, top_on, latch_clk;
-  logic [9:0] up, dn;
-  logic       up_dummy, dn_dummy;
-
-  sar_logic dut (.*);
-
-  always #(HALF_PERIOD) clk = ~clk;
+  `include "sar_logic_harness.svh"
 
   // Alternating decisions exercise both values of every code bit.
   always @(posedge latch_clk) #12 comp = ~comp;

@@ -8,18 +8,7 @@ module tb_sar_logic;
   localparam real DECISION_NS = 12.0;  // comparator decides inside 15 ns
 
   // DUT
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       range_sel = 1'b0;
-  logic       comp = 1'b0;
-  logic [9:0] dout;
-  logic       done, track_h, track_l, top_on, latch_clk;
-  logic [9:0] up, dn;
-  logic       up_dummy, dn_dummy;
-
-  sar_logic dut (.*);
-
-  always #(HALF_PERIOD) clk = ~clk;
+  `include "sar_logic_harness.svh"
 
   // COUNTS
   int passed = 0;
