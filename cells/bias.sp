@@ -19,8 +19,10 @@ xmp4 vcasc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.16 as=2.32 
 xrc vcasc vrefp vss sky130_fd_pr__res_high_po w=0.35 l=77 $ 78 kOhm, vcasc = VREFP + 0.35 V at typical
 
 * START-UP
-* At ss_cold the core holds a stable zero-current state until xms1 pulls vbp
-* down. xms3 then shuts xms1 off.
+* Without xms1 the core at ss_cold stays near zero current for about 0.19 ms
+* after a 1 us supply ramp, until leakage lifts it (startup deck run for 20 ms
+* with xms1 removed). xms1 pulls vbp down, so the tail is at its operating
+* current 2 us after the ramp (startup bench); xms3 then shuts xms1 off.
 xms1 vbp start na vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kicks the core out of zero current
 xms2 start vss vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
 xms3 start na vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns xms1 off once the core runs

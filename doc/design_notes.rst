@@ -26,6 +26,12 @@ Comparator and bias
   pair about 2.4 times 8kT/(3 gm1) in power, so ``.noise`` reads about 170 uV at typical against
   the plan's 145 uV. The limit of 250 uV holds at every corner. The stretch of 150 uV and the hand
   e_n check at 100 MHz are missed for the same reason and are listed as open.
+- **Start-up seen on one ramp only.** With the start-up device removed, the startup bench read 1 on
+  the 10 ms ramp at every corner and on the 1 us ramp at tt and ff_hot: in simulation, leakage lifts
+  the core out of zero current within the slow ramp. Only the 1 us ramp at ss_cold showed the dead
+  core (tail ratio 4e-5 at 2 us; a 20 ms run of the same deck shows it starting on its own after
+  about 0.19 ms). The bench keeps both ramps and reports the one farther from 1, and the planted
+  fault bias_no_startup holds that the row catches a missing start-up device.
 
 Sampling network
 ----------------

@@ -96,5 +96,8 @@ and where it stands.
      - high
      - The startup bench ramps the supply in 1 us and in 10 ms, and reports the tail ratio farther
        from 1.
-     - startup (bias_startup) at every corner
-     - yes, met (0.99995 at ss_cold, where only the start-up device starts the core)
+     - startup (bias_startup) at every corner; the planted fault bias_no_startup removes the
+       start-up device and must fail it
+     - yes, met (0.99995 at ss_cold). With the start-up device removed the row fails at ss_cold on
+       the fast ramp (tail ratio 4e-5); the slow ramp and the faster corners read 1, because leakage
+       starts the core within 10 ms, so the two ramps are both needed
