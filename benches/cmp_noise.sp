@@ -32,7 +32,8 @@ iz xdut.pn xdut.po dc 0 ac 0
 set num_threads=1
 
 * DC GAIN AND OUTPUT POLE
-ac dec 50 1k 100g
+* The ac sweep uses the noise sweep's points, so the post divides point by point.
+ac dec 100 1k 10g
 let vout = v(xdut.po) - v(xdut.pn)
 let gain_dc = mag(vout[0])
 let gain_db = db(vout)
@@ -60,25 +61,8 @@ alter vdp acmag = 0.5
 alter vdn acmag = -0.5
 
 * OUTPUT NOISE
-noise v(xdut.po, xdut.pn) vdp dec 100 1k 10g 1
+noise v(xdut.po, xdut.pn) vdp dec 100 1k 10g
 setplot previous
-
-* FLICKER OF EVERY PREAMP AND LATCH INPUT DEVICE
-let flicker_sq = 0 * onoise_spectrum
-foreach part
-+ onoise.m.xdut.x1.xm1a.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xm1b.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xm2a.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xm2b.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xmt1.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xmt2.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xmt3.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x1.xmt4.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x2.xm1a.msky130_fd_pr__nfet_01v8.1overf
-+ onoise.m.xdut.x2.xm1b.msky130_fd_pr__nfet_01v8.1overf
-  let flicker_sq = flicker_sq + $part * $part
-end
-let flicker = sqrt(flicker_sq)
-wrdata noise.txt onoise_spectrum flicker
+wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mosnib_meas.dcfit import fit_errors_lsb, max_error_lsb
+from mosnib_meas.dcfit import fit_errors_lsb, gain_error, max_error_lsb
 
 LSB = 0.8 / 1024
 VIN = np.linspace(-0.35, 0.35, 8)
@@ -37,12 +37,35 @@ def test_worst_point_in_either_order():
     assert max_error_lsb(VIN, low, LSB) > 2
 
 
-def test_lsb_factor_of_two():
-    codes = ideal_codes(VIN)
-    codes[4] += 2
-    assert max_error_lsb(VIN, codes, LSB) == pytest.approx(max_error_lsb(VIN, codes, 2 * LSB), abs=1e-9)
+def test_bow_shows():
     bow = ideal_codes(VIN) + 4 * (VIN / 0.35) ** 2
     assert max_error_lsb(VIN, bow, LSB) > 1.5
+
+
+def test_ideal_gain_error_is_zero():
+    assert gain_error(VIN, VIN / LSB + 511.5, LSB) == pytest.approx(0.0, abs=1e-12)
+    assert abs(gain_error(VIN, ideal_codes(VIN), LSB)) < 0.01
+
+
+@pytest.mark.parametrize("gain, expected", [(2.0, 1.0), (0.5, -0.5), (1.05, 0.05)])
+def test_gain_error_of_the_codes(gain, expected):
+    codes = gain * VIN / LSB + 511.5
+    assert gain_error(VIN, codes, LSB) == pytest.approx(expected, abs=1e-9)
+    assert max_error_lsb(VIN, codes, LSB) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor, expected", [(2.0, -0.5), (0.5, 1.0)])
+def test_gain_error_of_a_wrong_lsb(factor, expected):
+    # codes from a converter whose LSB is factor times the stated one
+    codes = VIN / (factor * LSB) + 511.5
+    assert gain_error(VIN, codes, LSB) == pytest.approx(expected, abs=1e-9)
+    assert gain_error(VIN, codes, factor * LSB) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("lsb", [0.0, -LSB, np.nan])
+def test_gain_error_needs_an_lsb(lsb):
+    with pytest.raises(ValueError):
+        gain_error(VIN, ideal_codes(VIN), lsb)
 
 
 @pytest.mark.parametrize(
@@ -59,3 +82,5 @@ def test_lsb_factor_of_two():
 def test_bad_inputs_fail(vin, codes, lsb):
     with pytest.raises(ValueError):
         fit_errors_lsb(vin, codes, lsb)
+    with pytest.raises(ValueError):
+        gain_error(vin, codes, lsb)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import pytest
@@ -14,7 +15,8 @@ from mosnib_meas.ngspice_io import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMP_K = 300.15
-TOLERANCE = 0.25
+TOLERANCE = 0.10
+PROBES = ("vgs", "vds", "vbs", "vth", "vdsat", "id", "gm", "gmbs", "gds", "rload")
 
 DECK = """hand e_n check of the preamp
 .lib {lib} tt
@@ -43,14 +45,16 @@ xdut inp inn clk outp outn vbn vcasc vdd vss comparator
 .control
 set num_threads=1
 op
-let gm = @m.xdut.x1.xm1a.msky130_fd_pr__nfet_01v8[gm]
+foreach name vgs vds vbs vth vdsat id gm gmbs gds
+  let value = @m.xdut.x1.xm1a.msky130_fd_pr__nfet_01v8[$name]
+  echo "$name = $&value"
+end
 let rload = (v(vdd) - v(xdut.pn)) / @m.xdut.x1.xm2a.msky130_fd_pr__nfet_01v8[id]
-echo "gm = $&gm"
 echo "rload = $&rload"
-ac dec 10 1meg 100meg
+ac dec 10 1k 100meg
 let gain = mag(v(xdut.po) - v(xdut.pn))
 wrdata {out}/gain.txt gain
-noise v(xdut.po, xdut.pn) vdp dec 10 1meg 100meg
+noise v(xdut.po, xdut.pn) vdp dec 10 1k 100meg
 setplot previous
 wrdata {out}/noise.txt onoise_spectrum
 .endc
@@ -63,7 +67,16 @@ def _pair_size():
     line = next(row for row in text.splitlines() if row.startswith("xm1a "))
     width = float(re.search(r"\bw=([0-9.]+)", line).group(1)) * 1e-6
     length = float(re.search(r"\bl=([0-9.]+)", line).group(1)) * 1e-6
-    return width, length
+    fingers = int(re.search(r"\bnf=([0-9]+)", line).group(1))
+    return width, length, fingers
+
+
+class Simulated(NamedTuple):
+    op: hand_noise.OperatingPoint
+    rload: float
+    state: hand_noise.ChannelState
+    freq: np.ndarray
+    input_density: np.ndarray
 
 
 @pytest.fixture(scope="module")
@@ -86,23 +99,33 @@ def simulated(tmp_path_factory):
     if run.returncode != 0:
         raise RuntimeError(run.stdout[-2000:] + run.stderr[-2000:])
 
-    values = dict(re.findall(r"^(gm|rload) = ([-+0-9.eE]+)$", run.stdout, re.MULTILINE))
-    if set(values) != {"gm", "rload"}:
-        raise RuntimeError("the operating point gave no gm or load")
+    pattern = r"^(" + "|".join(PROBES) + r") = ([-+0-9.eE]+)$"
+    values = {name: float(value) for name, value in re.findall(pattern, run.stdout, re.MULTILINE)}
+    if set(values) != set(PROBES):
+        raise RuntimeError(f"the operating point lacks {sorted(set(PROBES) - set(values))}")
+    op = hand_noise.OperatingPoint(
+        values["vgs"], values["vds"], values["vbs"], values["vth"], values["vdsat"],
+        values["id"], values["gm"], values["gmbs"], values["gds"],
+    )
+    width, length, fingers = _pair_size()
+    state = hand_noise.channel_state(op, length, width, fingers, TEMP_K)
+
     freq, gain = read_wrdata(out / "gain.txt", columns=2)
     freq_noise, onoise = read_wrdata(out / "noise.txt", columns=2)
     if not np.allclose(freq, freq_noise):
         raise RuntimeError("ac and noise sweeps differ")
-    return float(values["gm"]), float(values["rload"]), freq, onoise / gain
+    return Simulated(op, values["rload"], state, freq, onoise / gain)
+
+
+def _simulated_at(simulated, freq_hz):
+    index = int(np.argmin(np.abs(simulated.freq - freq_hz)))
+    assert abs(simulated.freq[index] / freq_hz - 1) < 1e-6
+    return float(simulated.input_density[index])
 
 
 def _compare(simulated, freq_hz):
-    gm, rload, freq, input_density = simulated
-    width, length = _pair_size()
-    hand = hand_noise.differential_density(freq_hz, gm, rload, width, length, TEMP_K)
-    index = int(np.argmin(np.abs(freq - freq_hz)))
-    assert abs(freq[index] / freq_hz - 1) < 1e-6
-    return hand, float(input_density[index])
+    hand = hand_noise.kit_density(freq_hz, simulated.op, simulated.state, simulated.rload, TEMP_K)
+    return hand, _simulated_at(simulated, freq_hz)
 
 
 # KNOWN ANSWERS
@@ -124,6 +147,31 @@ def test_flicker_coefficient_value():
     assert hand_noise.flicker_coefficient(TEMP_K) == pytest.approx(3.19e-24, rel=0.01)
 
 
+def _flat_state(**changes):
+    # Vgsteff = 0 leaves beta = rnoia and theta = rnoib.
+    values = dict(
+        leff=0.5e-6, weff=7e-6, fingers=1, vgsteff=0.0, abulk=1.2, abulk_noise=1.2, mobility=0.03,
+        vsat=1e5, vdsat=0.1, vdseff=0.1, nstar=1.5e15, litl=4.3e-8, cox=8.3e-3,
+    )
+    values.update(changes)
+    return hand_noise.ChannelState(**values)
+
+
+def test_channel_noise_known_answer():
+    # gm Vdseff / Id = 1 gives Sid = 4kT gm (rnoia^2 - rnoib^2) = 0.816 x 4kT gm
+    op = hand_noise.OperatingPoint(0.8, 0.5, 0.0, 0.7, 0.1, 1e-4, 1e-3, 0.0, 0.0)
+    sid = hand_noise.thermal_current_sq(op, _flat_state(), TEMP_K)
+    assert sid / (4 * hand_noise.BOLTZMANN * TEMP_K * 1e-3) == pytest.approx(0.816, rel=1e-3)
+
+
+def test_kit_flicker_follows_the_card_exponent():
+    op = hand_noise.OperatingPoint(0.8, 0.5, 0.0, 0.7, 0.1, 1e-4, 1e-3, 0.0, 0.0)
+    state = _flat_state(vgsteff=0.05)
+    low = hand_noise.flicker_current_sq(1e3, op, state, TEMP_K)
+    high = hand_noise.flicker_current_sq(1e4, op, state, TEMP_K)
+    assert low / high == pytest.approx(10**hand_noise.EF, rel=1e-9)
+
+
 @pytest.mark.parametrize(
     "call",
     [
@@ -132,6 +180,15 @@ def test_flicker_coefficient_value():
         lambda: hand_noise.flicker_density_sq(0.0, 28e-6, 0.5e-6, TEMP_K),
         lambda: hand_noise.flicker_coefficient(-1.0),
         lambda: hand_noise.oxide_capacitance(0.0),
+        lambda: hand_noise.flicker_current_sq(
+            0.0, hand_noise.OperatingPoint(0.8, 0.5, 0.0, 0.7, 0.1, 1e-4, 1e-3, 0.0, 0.0), _flat_state(), TEMP_K
+        ),
+        lambda: hand_noise.channel_state(
+            hand_noise.OperatingPoint(0.8, 0.5, 0.0, 0.7, 0.1, -1e-4, 1e-3, 0.0, 0.0), 0.5e-6, 28e-6, 4, TEMP_K
+        ),
+        lambda: hand_noise.channel_state(
+            hand_noise.OperatingPoint(0.8, 0.5, 0.0, 0.7, 0.1, 1e-4, 1e-3, 0.0, 0.0), 0.01e-6, 28e-6, 4, TEMP_K
+        ),
     ],
 )
 def test_bad_input_fails(call):
@@ -141,9 +198,17 @@ def test_bad_input_fails(call):
 
 # AGAINST .NOISE
 def test_operating_point_is_the_designed_one(simulated):
-    gm, rload, _, _ = simulated
-    assert 0.4e-3 < gm < 0.7e-3
-    assert 17e3 < rload < 23e3
+    assert 0.4e-3 < simulated.op.gm < 0.7e-3
+    assert 17e3 < simulated.rload < 23e3
+
+
+def test_channel_state_reproduces_the_reported_vdsat(simulated):
+    assert simulated.state.vdsat == pytest.approx(simulated.op.vdsat, rel=0.01)
+
+
+def test_hand_en_at_1khz(simulated):
+    hand, simulation = _compare(simulated, 1e3)
+    assert hand == pytest.approx(simulation, rel=TOLERANCE)
 
 
 def test_hand_en_at_1mhz(simulated):
@@ -151,10 +216,34 @@ def test_hand_en_at_1mhz(simulated):
     assert hand == pytest.approx(simulation, rel=TOLERANCE)
 
 
-# A listed miss: the kit's nfet_01v8 uses tnoimod = 1, whose channel noise at the
-# pair's bias is about 2.4 times 8kT/(3 gm1) in power, so above the flicker corner
-# the hand e_n reads about 30 % below .noise.
-@pytest.mark.xfail(strict=True, reason="kit thermal noise model exceeds 8kT/(3 gm1)")
+def test_hand_en_at_10mhz(simulated):
+    hand, simulation = _compare(simulated, 10e6)
+    assert hand == pytest.approx(simulation, rel=TOLERANCE)
+
+
 def test_hand_en_at_100mhz(simulated):
     hand, simulation = _compare(simulated, 100e6)
     assert hand == pytest.approx(simulation, rel=TOLERANCE)
+
+
+# Each part alone where it dominates, so that a high thermal and a low flicker term
+# cannot meet in the middle.
+def test_flicker_alone_at_1khz(simulated):
+    hand = hand_noise.kit_flicker_density(1e3, simulated.op, simulated.state, TEMP_K)
+    assert hand == pytest.approx(_simulated_at(simulated, 1e3), rel=TOLERANCE)
+
+
+def test_thermal_alone_at_100mhz(simulated):
+    hand = hand_noise.kit_thermal_density(simulated.op, simulated.state, simulated.rload, TEMP_K)
+    assert hand == pytest.approx(_simulated_at(simulated, 100e6), rel=TOLERANCE)
+
+
+def test_long_channel_estimate_beside_the_kit(simulated):
+    width, length, _ = _pair_size()
+    freqs = (1e3, 1e6, 10e6, 100e6)
+    print()
+    print(hand_noise.report(freqs, simulated.op, simulated.state, simulated.rload, width, length, TEMP_K))
+    print("noise_nv " + "  ".join(f"{1e9 * _simulated_at(simulated, freq):.2f}" for freq in freqs))
+    # The long-channel thermal term misses the kit's channel noise by about a third.
+    estimate = hand_noise.long_channel_density(100e6, simulated.op.gm, simulated.rload, width, length, TEMP_K)
+    assert estimate < 0.8 * _simulated_at(simulated, 100e6)
