@@ -1,5 +1,8 @@
 comparator decision time at 0.4 mV overdrive
 
+.include cells/bias.sp
+.include cells/digbuf.sp
+
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 {vdd}
 vvss vss 0 0

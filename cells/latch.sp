@@ -37,16 +37,4 @@ xm9b outn outp pb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.43
 xm10b outn rp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xm10a
 xm11b outn outp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xm11a
 
-* WIRE ESTIMATES
-cwclkb clkb vss 1f
-cwclki clki vss 1f
-cwsn sn vss 1f
-cwxa xa vss 1f
-cwxb xb vss 1f
-cwlp lp vss 1f
-cwln ln vss 1f
-cwrp rp vss 1f
-cwrn rn vss 1f
-cwpa pa vss 1f
-cwpb pb vss 1f
 .ends latch

@@ -1,15 +1,15 @@
 .subckt preamp inp inn outp outn vbn vcasc vdd vss
 
 * NOISE DESIGN
-* Per side e_n^2 = 8kT/(3 gm1) + 4kT/(R gm1^2) + K/(Cox W L f). With gm1 = 0.5 mS
-* and R = 20 kOhm the thermal part is 7.1 nV/rtHz differential. The 40 fF
-* capacitors, the latch input and the wiring make C_L about 50 fF, so R C_L is
-* 1 ns and the noise bandwidth 1/(4 R C_L) is 250 MHz, which integrates the
-* thermal part to about 113 uV rms. The kit's nfet_01v8 flicker (NOIA 2.5e42,
-* EF 0.84) has its corner in the tens of MHz for a small pair, so the pair is
-* 28/0.5 um to hold the flicker part near 90 uV and the total near 145 uV.
-* Note that the kit's thermal model (tnoimod = 1) gives the pair about 2.4 times
-* 8kT/(3 gm1) in power, so .noise reads about 170 uV at typical.
+* Per side e_n^2 = 8kT/(3 gm1) + 4kT/(R gm1^2) + K/(Cox W L f) in the long-channel
+* form, with gm1 = 0.5 mS and R = 20 kOhm. The kit's channel noise (BSIM4,
+* tnoimod = 1) is about 1.65 x 4kT gm1 for this pair, 2.5 times the long-channel
+* 2/3, so the thermal part is that much higher. The 40 fF capacitors set the
+* output pole. With the latch input and the drawn wiring, C_L is 71 fF at tt on the
+* extraction (51 fF on the schematic). cmp_noise on the extraction at tt reads
+* 146.6 uV rms, of which 15.9 % of the power is flicker (58 uV) and the rest
+* thermal (134 uV); ss_cold reads 123.7 uV and ff_hot 167.4 uV. The pair's 28/0.5 um
+* area holds the flicker there.
 
 * INPUT PAIR
 xm1a da inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ gm1 0.56 mS at 30 uA, W L set the flicker
@@ -33,10 +33,4 @@ xr1b vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ matches xr1a
 xc1a outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 $ 40 fF, sets the output pole
 xc1b outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 $ matches xc1a
 
-* WIRE ESTIMATES
-cwtail tail vss 1f
-cwda da vss 1f
-cwdb db vss 1f
-cwoutn outn vss 1f
-cwoutp outp vss 1f
 .ends preamp
