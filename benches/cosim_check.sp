@@ -104,7 +104,7 @@ else
 end
 echo clk_to_top_on_ns = $&clk_to_top_on_ns
 
-* CODES AND DONE IN THE MIDDLE OF CYCLE 15
+* CODES AND DONE A QUARTER CYCLE AFTER DONE RISES
 linearize
 let half = v(vdd)[0] / 2
 let step = time[1] - time[0]
@@ -125,7 +125,7 @@ let expected_done[5] = 1
 let errors = 0
 let conversion = 0
 while conversion lt 6
-  let index = floor((625e-9 + conversion * 2e-6 + 15.5 * 125e-9) / step + 0.5)
+  let index = floor((625e-9 + conversion * 2e-6 + 15.75 * 125e-9) / step + 0.5)
   let code = 0
   let weight = 512
   foreach bit 9 8 7 6 5 4 3 2 1 0

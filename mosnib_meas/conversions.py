@@ -3,20 +3,26 @@
 import numpy as np
 
 CLOCK_PERIOD = 125e-9
-# the sampling instant lies 10.5 cycles before DONE rises (cycle 4's falling edge)
-SAMPLE_BEFORE_DONE = 10.5 * CLOCK_PERIOD
+# DONE rises at the falling edge of cycle 15, 11 cycles after the input legs
+# open at the falling edge of cycle 4
+SAMPLE_BEFORE_DONE = 11 * CLOCK_PERIOD
 
 
-def _crossings(time, signal, threshold):
+def _rising_crossings(time, signal, threshold):
+    """Times where signal rises through threshold, interpolated between samples."""
     high = signal > threshold
-    return time[1:][high[1:] & ~high[:-1]]
+    after = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    before = after - 1
+    fraction = (threshold - signal[before]) / (signal[after] - signal[before])
+    return time[before] + fraction * (time[after] - time[before])
 
 
 def decode(time, done, range_pin, vin_diff, bits, vdd):
     """One record a conversion that raised DONE: (time, range, vin, code).
 
-    bits holds DOUT9 first. DOUT is read in the middle of each DONE pulse, the
-    range and the input at that conversion's sampling instant.
+    bits holds DOUT9 first. DOUT is read where DONE rises through half the
+    supply, as a receiver would capture it; the range and the input are read at
+    that conversion's sampling instant.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 4 or np.any(np.diff(time) <= 0):
@@ -24,29 +30,41 @@ def decode(time, done, range_pin, vin_diff, bits, vdd):
     arrays = [np.asarray(item, dtype=float) for item in (done, range_pin, vin_diff, vdd, *bits)]
     if len(bits) != 10 or any(item.shape != time.shape for item in arrays):
         raise ValueError("need ten DOUT bits and every waveform on the time axis")
+    if not all(np.all(np.isfinite(item)) for item in arrays):
+        raise ValueError("non-finite samples in a waveform")
     threshold = 0.5 * float(np.max(vdd))
     if threshold < 0.5:
         raise ValueError("the supply never came up")
 
     records = []
-    for rise in _crossings(time, np.asarray(done, dtype=float), threshold):
-        middle = rise + CLOCK_PERIOD / 2
+    for rise in _rising_crossings(time, arrays[0], threshold):
         sampled = rise - SAMPLE_BEFORE_DONE
-        if middle > time[-1] or sampled < time[0]:
+        if sampled < time[0]:
             continue
         code = 0
-        for bit in bits:
-            code = 2 * code + int(np.interp(middle, time, bit) > threshold)
+        for bit in arrays[4:]:
+            code = 2 * code + int(np.interp(rise, time, bit) > threshold)
         wide = int(np.interp(sampled, time, range_pin) > threshold)
         records.append((float(rise), wide, float(np.interp(sampled, time, vin_diff)), code))
     return records
 
 
-def last_code_per_point(records, wide):
-    """Inputs and codes of one range, the last conversion of each held point."""
-    points = {}
+def last_code_per_point(records, wide, tolerance=1e-6):
+    """Inputs and codes of one range, the last conversion of each held point.
+
+    Conversions whose inputs lie within tolerance (volts) are one point. A
+    rounded key would split a point whose input sits on a rounding boundary.
+    """
+    inputs = []
+    codes = []
     for _, record_wide, vin, code in records:
-        if record_wide == wide:
-            points[round(vin, 6)] = code
-    vin = np.array(sorted(points))
-    return vin, np.array([points[value] for value in vin])
+        if record_wide != wide:
+            continue
+        match = [index for index, value in enumerate(inputs) if abs(value - vin) <= tolerance]
+        if match:
+            codes[match[0]] = code
+        else:
+            inputs.append(vin)
+            codes.append(code)
+    order = np.argsort(inputs)
+    return np.array(inputs)[order], np.array(codes, dtype=int)[order]

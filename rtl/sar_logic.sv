@@ -107,17 +107,18 @@ module sar_logic (
       dn_dummy <= 1'b1;
     end
 
-  // OUTPUT REGISTER AND DONE
+  // OUTPUT REGISTER
   // dout takes the next state so that bit 0 is the decision, not the trial.
   always_ff @(posedge clk or negedge areset_n)
-    if (!areset_n) begin
-      dout <= '0;
-      done <= 1'b0;
-    end else begin
-      if (cycle_next == 4'd15)
-        dout <= code_next;
-      done <= (cycle_next == 4'd15) && valid;
-    end
+    if (!areset_n)                dout <= '0;
+    else if (cycle_next == 4'd15) dout <= code_next;
+
+  // DONE
+  // Taken on the falling edge, half a cycle after dout loads, so a receiver
+  // that captures dout on the rising edge of done has half a cycle of setup.
+  always_ff @(negedge clk or negedge areset_n)
+    if (!areset_n) done <= 1'b0;
+    else           done <= (cycle == 4'd15) && valid;
 
   // TOP-PLATE SWITCH
   always_ff @(posedge clk or negedge areset_n)

@@ -1,15 +1,19 @@
 import numpy as np
 import pytest
 
-from mosnib_meas.conversions import decode, last_code_per_point
+from mosnib_meas.conversions import CLOCK_PERIOD, decode, last_code_per_point
 
 STEP = 31.25e-9
 PERIOD = 2e-6
 VDD = 1.8
 
 
-def waveforms(conversions):
-    """conversions: list of (vin, wide, code, flagged), one every 2 us from t = 2 us."""
+def waveforms(conversions, later_code=None):
+    """conversions: list of (vin, wide, code, flagged), one every 2 us from t = 2 us.
+
+    DOUT loads at the rising edge of cycle 15 and DONE rises half a cycle later,
+    for one cycle. With later_code, DOUT changes again one step after DONE rises.
+    """
     time = np.arange(0, (len(conversions) + 2) * PERIOD, STEP)
     done = np.zeros_like(time)
     range_pin = np.zeros_like(time)
@@ -17,16 +21,17 @@ def waveforms(conversions):
     bits = [np.zeros_like(time) for _ in range(10)]
     for index, (value, wide, code, flagged) in enumerate(conversions):
         start = PERIOD * (index + 1)
-        end = start + PERIOD
-        track = (time >= start) & (time < end)
+        track = (time >= start) & (time < start + PERIOD)
         vin[track] = value
         range_pin[track] = VDD * wide
-        loaded = time >= end - 125e-9
+        loaded = time >= start + 15 * CLOCK_PERIOD
+        rise = start + 15.5 * CLOCK_PERIOD
         for position in range(10):
-            level = VDD * ((code >> (9 - position)) & 1)
-            bits[position][loaded] = level
+            bits[position][loaded] = VDD * ((code >> (9 - position)) & 1)
+            if later_code is not None:
+                bits[position][time >= rise + STEP] = VDD * ((later_code >> (9 - position)) & 1)
         if flagged:
-            done[(time >= end - 125e-9) & (time < end)] = VDD
+            done[(time >= rise) & (time < rise + CLOCK_PERIOD)] = VDD
     return time, done, range_pin, vin, bits, np.full_like(time, VDD)
 
 
@@ -38,6 +43,20 @@ def test_codes_inputs_and_ranges():
         (0, -0.3, 128),
         (0, -0.3, 129),
     ]
+
+
+def test_dout_read_where_done_rises():
+    # DOUT changed half a cycle before DONE and changes again just after it rises
+    records = decode(*waveforms([(0.1, 0, 700, True)], later_code=3))
+    assert [code for *_, code in records] == [700]
+    assert records[0][0] == pytest.approx(PERIOD + 15.5 * CLOCK_PERIOD - STEP / 2)
+
+
+def test_input_read_eleven_cycles_before_done():
+    time, done, range_pin, vin, bits, vdd = waveforms([(0.0, 0, 5, True)])
+    vin = time.copy()
+    ((rise, _, sampled, _),) = decode(time, done, range_pin, vin, bits, vdd)
+    assert sampled == pytest.approx(rise - 11 * CLOCK_PERIOD)
 
 
 def test_last_code_per_point_keeps_the_second():
@@ -68,3 +87,17 @@ def test_unequal_lengths_fail():
     time, done, range_pin, vin, bits, vdd = waveforms([(0.0, 0, 5, True)])
     with pytest.raises(ValueError):
         decode(time, done[:-1], range_pin, vin, bits, vdd)
+
+
+def test_non_finite_sample_fails():
+    time, done, range_pin, vin, bits, vdd = waveforms([(0.0, 0, 5, True)])
+    bits[4][10] = np.nan
+    with pytest.raises(ValueError):
+        decode(time, done, range_pin, vin, bits, vdd)
+
+
+def test_point_on_a_rounding_boundary_stays_one_point():
+    records = [(1e-6, 1, -0.6865625 + 5e-12, 71), (3e-6, 1, -0.6865625 - 2e-11, 72), (5e-6, 1, 0.3, 700)]
+    vin, codes = last_code_per_point(records, wide=1)
+    assert vin.size == 2
+    assert list(codes) == [72, 700]

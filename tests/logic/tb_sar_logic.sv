@@ -6,6 +6,9 @@ module tb_sar_logic;
 
   localparam real HALF_PERIOD = 62.5;  // 8 MHz
   localparam real DECISION_NS = 12.0;  // comparator decides inside 15 ns
+  localparam real EDGE_NS     = 1.0;   // done follows its clock edge within this
+  localparam real SETUP_NS    = 50.0;  // dout stable before done rises
+  localparam real HOLD_NS     = 1000.0;  // and after it rises
 
   // DUT
   `include "sar_logic_harness.svh"
@@ -51,6 +54,7 @@ module tb_sar_logic;
   bit       range_prev;
   bit       first_conv;
   bit       expect_valid;
+  bit       prev_valid;            // the conversion that ended at cycle 15
   bit [9:0] expect_code;
   bit       comp_at_edge;
   int       done_pulses = 0;
@@ -59,8 +63,9 @@ module tb_sar_logic;
   event cycle_start;
 
   always @(negedge rst_n) begin
-    cycle       = -1;
-    start_edges = -1;
+    cycle        = -1;
+    start_edges  = -1;
+    expect_valid = 0;
     #1;
     check(rst_n !== 1'b0 || reset_outputs(), "reset state within 1 ns of rst_n falling");
   end
@@ -88,6 +93,7 @@ module tb_sar_logic;
     end
 
     if (cycle == 0) begin
+      prev_valid   = expect_valid;
       expect_valid = !first_conv && (range_sel == range_prev);
       range_conv   = range_sel;
       range_prev   = range_sel;
@@ -108,7 +114,7 @@ module tb_sar_logic;
       check(track_h === (cycle <= 4), "track_h after rising edge");
       check(track_l === (cycle <= 4 && !range_conv), "track_l after rising edge");
       check(latch_clk === 1'b0, "latch_clk low after rising edge");
-      check(done === (cycle == 15 && expect_valid), "done");
+      check(done === (cycle == 0 && prev_valid), "done after rising edge");
       if (cycle <= 4) begin
         if (range_conv)
           check(up === 10'b01_0000_0000 && dn === 10'b00_1111_1111
@@ -124,7 +130,6 @@ module tb_sar_logic;
       if (cycle == 15) begin
         check(dout === expect_code, "dout holds all ten decided bits");
         last_code = dout;
-        if (done === 1'b1) done_pulses++;
       end
       ->cycle_start;
     end
@@ -139,6 +144,38 @@ module tb_sar_logic;
       check(track_l === (cycle <= 3 && !range_conv), "track_l after falling edge");
       check(latch_clk === (cycle >= 5 && cycle <= 14), "latch_clk strobes cycles 5 to 14");
       check(top_on === (cycle <= 3), "top_on after falling edge");
+      check(done === (cycle == 15 && expect_valid), "done after falling edge");
+    end
+  end
+
+  // DONE TIMING
+  // A receiver captures dout on the rising edge of done, so dout must be
+  // stable around it. An asynchronous reset may clear dout at any time.
+  realtime clk_fell = 0.0;
+  realtime done_rose = -1.0e9;
+  realtime dout_changed = 0.0;
+  bit      done_high = 0;
+
+  always @(negedge clk) clk_fell = $realtime;
+
+  always @(dout) begin
+    dout_changed = $realtime;
+    if (rst_n === 1'b1)
+      check($realtime - done_rose >= HOLD_NS, "dout stable 1 us after done rises");
+  end
+
+  always @(done) begin
+    if (done === 1'b1 && !done_high) begin
+      done_high = 1;
+      done_rose = $realtime;
+      done_pulses++;
+      check(clk === 1'b0 && $realtime - clk_fell < EDGE_NS && cycle == 15,
+            "done rises at the falling edge of cycle 15");
+      check($realtime - dout_changed >= SETUP_NS, "dout stable 50 ns before done rises");
+    end else if (done !== 1'b1 && done_high) begin
+      done_high = 0;
+      check(done === 1'b0 && clk === 1'b0 && $realtime - clk_fell < EDGE_NS && cycle == 0,
+            "done falls at the falling edge of cycle 0");
     end
   end
 
@@ -154,12 +191,18 @@ module tb_sar_logic;
     do @(cycle_start); while (cycle != target);
   endtask
 
+  // Just after the falling edge of cycle 15, where done rises.
+  task automatic wait_done_edge();
+    wait_cycle(15);
+    @(negedge clk) #2;
+  endtask
+
   // One conversion of an input between codes, checked against the code.
   task automatic convert(input int code, input bit expect_done, input string label);
     wait_cycle(0);
     use_pattern = 0;
     input_code  = code + 0.5;
-    wait_cycle(15);
+    wait_done_edge();
     check(last_code === code[9:0], $sformatf("%s: code %0d read %0d", label, code, last_code));
     check(done === expect_done, $sformatf("%s: done %0d", label, expect_done));
   endtask
@@ -168,7 +211,7 @@ module tb_sar_logic;
     wait_cycle(0);
     use_pattern = 1;
     pattern     = decisions;
-    wait_cycle(15);
+    wait_done_edge();
     check(last_code === code[9:0], $sformatf("%s: pattern gives %0d, read %0d", label, code, last_code));
   endtask
 
@@ -207,7 +250,7 @@ module tb_sar_logic;
     // range change during track is not taken
     wait_cycle(2);
     range_sel = 1'b0;
-    wait_cycle(15);
+    wait_done_edge();
     check(range_conv == 1 && done === 1'b1, "range change in cycle 2 waits for the next conversion");
     convert(101, 0, "first 0.8 Vpp conversion after the change");
     convert(102, 1, "second 0.8 Vpp conversion");
