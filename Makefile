@@ -7,16 +7,19 @@ CORNER ?= tt
 all: build
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/runs.mk
 
-build: logic
+build: logic layout
 
 test: build
 	$(PYTHON) -m pytest
 
 # signoff sim exits non-zero while the model's row is not measured, so the codes
-# are printed whenever the run left them.
+# and the reference currents are printed whenever the run left them.
 convert: build
 	-signoff sim $(CONFIG) convert --corner $(CORNER)
+	@grep -E '^vref[pn]_sink_' build/signoff/mosnib.sim.convert/spec/convert/$(CORNER)/run.log
 	@cat build/signoff/mosnib.sim.convert/spec/convert/$(CORNER)/post.log
 
 signoff: build

@@ -1,6 +1,7 @@
 mosnib boot_stress: terminal voltages of the bootstrap devices and input legs, 10 % beyond full scale
 .param wide=1 vpp=1.76
 .include benches/sampler_common.sp
+.include benches/sampler_first_trial.sp
 
 * INPUT, 100 OHM A SIDE
 * Three tracks at the positive peak, then one at the negative peak after a step in

@@ -1,6 +1,7 @@
 mosnib sampler: held top-plate voltage of the sampling network, 1.6 Vpp at 242.1875 kHz
 .param wide=1 vpp=1.6 fin=242.1875k
 .include benches/sampler_common.sp
+.include benches/sampler_first_trial.sp
 
 * INPUT, 100 OHM A SIDE
 vinp_src inp_src 0 sin({vcmi} {vpp/4} {fin})
@@ -8,7 +9,7 @@ vinn_src inn_src 0 sin({vcmi} {-vpp/4} {fin})
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
-.options reltol=1e-4
+.options reltol=1e-5
 .control
 set num_threads=1
 save v(top_p) v(top_n)
