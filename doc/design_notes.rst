@@ -99,3 +99,224 @@ Whole converter
 - **Sampling network typed twice.** The sampler benches first wired their own copy of the drivers,
   bootgates, switch and arrays. Both the top level and the benches now instantiate one parent
   subcircuit, sampler, so the benches load the network exactly as the converter does.
+
+Comparator layout
+-----------------
+
+- **Wrong decisions on the first drawing.** The first layout decided wrongly at +5 mV in
+  cmp_delay at tt and rightly only at +20 mV. Its latch nodes carried unequal wiring (xa 14.6 fF
+  against xb 10.8 fF, lp 17.8 fF against ln 14.7 fF) from spines at unequal distances and an
+  uneven track order; with those wiring capacitors deleted from the extracted netlist the decision
+  was right in 0.52 ns. Mirror nets now take mirror spines close to the axis and one track height
+  each, with shield tracks between pairs and the A and B drains facing each other. The latch
+  nodes read 8.64/8.37 fF and 11.77/12.08 fF, and the trip point of that bench lies between
+  -0.2 mV and 0 at every corner. Stretching every track to the far spines doubled the wiring
+  without removing the imbalance, so it was dropped.
+- **Empty generated devices.** magic::gencell run from a zero-size box drew nothing ("Box tool
+  must be present"). Each device is made with magic::gencell_makecell and placed with getcell.
+- **Broken devices under micron units.** The generators drew mcon and n-well errors when run
+  with ``units microns``. They run in internal units and the script places them in microns.
+- **Half-micron offsets.** Tcl's integer division in ``$w / 2`` moved devices by 0.5 um. The
+  script divides by 2.0.
+- **DRC.** Via enclosures (via.5a, via2.4a), capacitor to metal 3 spacing (capm.11) and the metal 3
+  and 4 minimum areas needed larger via pads, wider spacing of the two capacitors with no metal 3
+  between them, and minimum spine lengths.
+- **Dummy fingers.** A dummy that shared the pair's drain diffusion stayed in the extracted
+  netlist as an extra device and failed LVS, so the end dummies of each pair row sit on their own
+  diffusion with every terminal on vss. The 40 fF capacitors sit over the resistor array rather
+  than over transistors. The supply routes to the resistors and capacitors are not mirrored, and
+  da and db carry 16.05 and 14.71 fF of wiring.
+
+Noise measurement
+-----------------
+
+- **Hand flicker 30 % high with the kit's own expression.** The nfet_01v8 card sets
+  lintnoi = -1e-7, which ngspice's showmod prints as NAN, and which doubles Leff squared in the
+  strong-inversion flicker term. The hand e_n includes it and agrees with ``.noise`` within 0.1 %
+  from 1 kHz to 100 MHz at tt (the hand e_n tests).
+- **Noise moved when the wire estimates left.** Removing the 1 fF wire estimates from the preamp
+  and latch moved cmp_noise on the schematic at tt from 168.0 to 169.5 uV, C_L from 52.2 to
+  51.1 fF. The drawn wiring then adds about 20 fF (see the comparison below).
+
+Conversions
+-----------
+
+- **Points split by rounding.** The convert post grouped conversions by their input rounded to
+  1 uV, and at ff_hot -0.6865625 V sat on a rounding boundary, so one point became two and the
+  post failed. Conversions are grouped by a 1 uV tolerance, and a test holds that case.
+- **Two LSB drivers swapped (recorded run outside CI).** Swapping the drivers of bits 0 and 1
+  cannot give more than 1.5 LSB on any set of points, because code 4k + 1 then never appears and
+  a point is off by one code at most; a run at tt read 0.71 LSB (0.8 Vpp) and 1.07 LSB (1.6 Vpp),
+  as predicted. Swapping the drivers of bits 1 and 2 (the up and dn inputs of xdrvp1/xdrvp2 and
+  xdrvn1/xdrvn2 in cells/sampler.sp, on a copy of the tree) read 2.02 LSB in the 1.6 Vpp range and
+  2.07 LSB in the 0.8 Vpp range at tt, so the new points catch it. On the unchanged converter the
+  same bench reads 0.30 and 0.40 LSB, quantization only.
+
+Sampler with the comparator
+---------------------------
+
+- **Code taken at the wrong instant.** The bench first computed each sample's code from the input
+  where the legs open, 62.5 ns after the top plates open, and the residue reached 37 mV in
+  quadrature with the input. Bottom-plate sampling holds the charge when the top plates open, so
+  the code is computed there, and the residue stays under 1.5 mV (two LSB at the top plates).
+- **Conditional netlist lines.** An ``.if`` block around the comparator made ngspice lose the
+  kit's parameters (undefined crdlp1 and others). The bench without the comparator is a second
+  deck that includes the same body.
+- **Integration floor.** With reltol = 1e-4 both ideal-code decks read about 110 dB, the largest
+  spurs on bins that are no harmonic, because each sample's new code leaves a different
+  integration error in the held value. At reltol = 1e-5 they read 121 dB. The sampler benches in
+  CI use reltol = 1e-5 too (119.0 dB at tt, against 117.7 dB at 1e-4).
+
+Comparator before and after extraction
+--------------------------------------
+
+The same benches on the comparator's schematic (``signoff sim signoff/mosnib.toml cmp_noise
+cmp_delay --schematic``, and cmp_offset with ``--schematic``) and on its extraction (the same
+command without ``--schematic``), on this commit's cells. The extraction adds 248 fF of wiring
+in all, 13 fF on each preamp output and 8 to 12 fF on each latch node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - schematic
+     - extracted
+   * - input-referred noise, uV rms
+     - tt / ss_cold / ff_hot
+     - 169.5 / 138.7 / 198.7
+     - 146.6 / 123.7 / 167.4
+   * - flicker share of the noise power
+     - tt / ss_cold / ff_hot
+     - 0.126 / 0.174 / 0.101
+     - 0.159 / 0.208 / 0.133
+   * - preamp output load C_L, fF
+     - tt / ss_cold / ff_hot
+     - 51.1 / 57.7 / 45.9
+     - 70.7 / 77.1 / 66.1
+   * - preamp DC gain
+     - tt / ss_cold / ff_hot
+     - 10.97 / 10.45 / 11.26
+     - 10.97 / 10.17 / 11.43
+   * - decision time at 0.4 mV, ns
+     - tt / ss_cold / ff_hot
+     - 0.41 / 0.56 / 0.33
+     - 1.23 / 1.80 / 0.96
+   * - decision time at Vcmi 0.85 and 0.95 V, worst, ns
+     - ss_cold
+     - 0.56
+     - 1.81
+   * - offset sigma, 30 samples, mV
+     - tt
+     - 1.72
+     - 2.34
+   * - decision_time_drawn (``signoff run signoff/comparator.toml``), ns
+     - tt / ss_cold / ff_hot
+     - 
+     - 1.23 / 1.80 / 0.96
+
+The wiring lowers the noise, because the extra load lowers the noise bandwidth more than it
+changes the gain, so the stretch of 150 uV is now met at tt and ss_cold and missed only at ff_hot
+(167.4 uV). The decision time triples with the latch's wiring and stays under an eighth of the limit. The
+offset sigma on the extraction is 2.34 mV, above the plan's 2.1 mV budget and under the 4 mV limit,
+with a mean of 0.21 mV over the 30 samples.
+
+Corners and mismatch
+--------------------
+
+Runs outside CI, from runs/outside_ci.toml, which includes the sign-off configuration and adds the
+crossing corners, the ideal-code sampler benches and a mismatch row. Every figure below was met.
+
+Crossings: ff_hot_lowv is ff at 1.71 V and 85 C with res and cap low; ss_cold_passive_low is ss at
+1.71 V and -40 C with res and cap low; ff_hot_passive_high is ff at 1.89 V and 85 C with res and
+cap high. Each block's shortest bench ran once at each (``make crossings``, the comparator on its
+extraction; the sampler benches ran at reltol = 1e-4, before they moved to 1e-5), and the converter,
+whose one bench is convert, ran at each (``make crossings-convert``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, bench
+     - figure (limit)
+     - ff_hot_lowv
+     - ss_cold_passive_low
+     - ff_hot_passive_high
+   * - sampling network, sampler
+     - SFDR 1.6 Vpp, dB (at least 68)
+     - 102.7
+     - 107.5
+     - 111.6
+   * - sampling network, sampler_narrow
+     - SFDR 0.8 Vpp, dB (at least 68)
+     - 99.3
+     - 104.7
+     - 122.0
+   * - bias, startup
+     - tail ratio (0.9 to 1.1)
+     - 1.0000
+     - 1.0001
+     - 1.0000
+   * - bootgate, boot_stress
+     - largest Vgs, Vgd, Vds, V (at most 1.98)
+     - 1.760
+     - 1.771
+     - 1.938
+   * - topsw, switch_ron
+     - on-resistance, Ohm (at most 500)
+     - 159
+     - 369
+     - 163
+   * - capdrv, switch_ron
+     - MSB pull-up, pull-down, Ohm (at most 1000)
+     - 353, 239
+     - 461, 286
+     - 359, 170
+   * - capdrv, switch_ron
+     - MSB leg worst, spread (300 Ohm, 40 %)
+     - 93, 6.5 %
+     - 77, 7.7 %
+     - 79, 4.7 %
+   * - comparator, cmp_noise
+     - noise, uV rms (at most 250)
+     - 169.3
+     - 138.3
+     - 148.2
+   * - comparator, cmp_delay
+     - decision time, ns (at most 15), worst of Vcmi 0.85, 0.9, 0.95 V
+     - 1.14
+     - 1.81
+     - 0.96
+   * - preamp, preamp_op
+     - Vds - Vdsat, mV (at least 50); gain (at least 6)
+     - 164; 10.7
+     - 98; 9.9
+     - 194; 11.9
+   * - converter, convert
+     - DC error 1.6 Vpp, 0.8 Vpp, LSB (at most 1.5); DONE pulses (30)
+     - 0.30, 0.40; 30
+     - 0.53, 0.48; 30
+     - 0.30, 0.48; 30
+   * - converter, convert
+     - VREFP sink under reset, converting, uA
+     - 5.44, 2.92
+     - 4.30, 1.82
+     - 4.60, 0.92
+
+The lowest SFDR (99.3 dB, 0.8 Vpp) and the highest comparator noise (169.3 uV) both come with the
+low supply at ff_hot, and the slowest decision and the smallest headroom with ss transistors and
+low passives. The noise reads 1.9 uV above the locked ff_hot's and the headroom 0.6 mV under the
+locked ss_cold's, both with wide margins to their limits, so no crossing became a row.
+
+Mismatch: ``make mismatch`` runs convert at tt with five fixed-seed mismatch samples of every
+transistor (the kit gives cap_mim_m3_1 no per-instance mismatch, so the DAC's ratios stay ideal).
+
+@mismatch_table@
+
+Sampler with the comparator (design review R8): ``make sampler-comparator`` runs the sampling network
+with the comparator on the top plates, its latch in reset, and the drivers at each sample's ideal
+code, so the held plates sit within two top-plate LSB of zero, as at the converter's last bit. The
+held input of each sample is rebuilt from the residue and the code. At tt it reads 121.6 dB of
+SFDR, the same drive without the comparator 121.2 dB, and the sampler bench 119.0 dB. The
+comparator costs nothing measurable, but the figure lies 2.5 dB above the sampler bench's rather
+than within 1 dB of it, because the two drives leave different integration errors at this level
+(the largest spurs are on bins that are no harmonic). It stays listed as a miss with that reason.

@@ -30,7 +30,7 @@ and where it stands.
      - high
      - A 40 fF MIM capacitor on each preamp output sets R C_L = 1 ns.
      - cmp_noise at every corner, printing cl_ff; cmp_delay at ss_cold
-     - yes, met (196.6 uV at ff_hot, C_L 47 to 59 fF)
+     - yes, met on the extraction (167.4 uV at ff_hot, C_L 66 to 77 fF)
    * - R3
      - With a cascode gate that tracks the pair's Vgs, the input pair leaves saturation at ss_cold with
        Vcmi = 0.85 V and at ff_hot.
@@ -73,15 +73,19 @@ and where it stands.
        held plates reach in the 1.6 Vpp range.
      - high
      - The sampler bench loads the network with the DAC and the top plates' wire estimate only.
-     - sampler at every corner; the run with the comparator attached is not built
-     - sampler yes, met (109 dB); the run with the comparator attached is listed as open
+     - sampler at every corner; once outside CI, the sampler with the comparator attached and the
+       drivers at each sample's ideal code
+     - sampler yes, met. With the comparator at ideal codes 121.6 dB at tt, against 121.2 dB for the
+       same drive without it and 119.0 dB for the sampler bench, so it is 2.5 dB above the sampler
+       bench rather than within 1 dB, and listed as a miss with that reason
    * - R9
      - Flicker noise was missing from the budget. The kit's nfet_01v8 puts the corner of a small pair in
        the tens of MHz, which adds about 155 uV.
      - medium
      - The input pair grows to about 28/0.5 um, and the hand e_n carries the 1/f term.
      - cmp_noise printing the flicker share; the hand e_n test at 1 MHz and 100 MHz
-     - cmp_noise yes (flicker 10 to 18 %); the hand check passes at 1 MHz and is a listed miss at 100 MHz
+     - cmp_noise yes (flicker 13 to 21 % on the extraction, from a fit of the output spectrum); the
+       hand e_n passes at 1 kHz, 1 MHz, 10 MHz and 100 MHz
    * - S1
      - The sampler bench ran only at 1.6 Vpp, where the L bootgates and their legs are off, so weak L
        boost would distort the narrow range's headline SNDR unseen by any DC row.
@@ -101,3 +105,124 @@ and where it stands.
      - yes, met (0.99995 at ss_cold). With the start-up device removed the row fails at ss_cold on
        the fast ramp (tail ratio 4e-5); the slow ramp and the faster corners read 1, because leakage
        starts the core within 10 ms, so the two ramps are both needed
+
+Review of the first complete converter
+--------------------------------------
+
+The first complete converter was read as at a design review: every cell and bench, the convert
+transient at tt and ss_cold, and the noise bench against a hand calculation on the kit's own BSIM4
+noise equations. A second reading covered the plan's sections on the reference pins, the comparator
+layout, the model, the logic bench and flow, and the CPU time of CI. P2 to P5 concern the model, the
+flow and the CI budget, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - V1
+     - The 16 DC points all landed on codes 64 times an odd number, so bits 5 to 0 never changed, and
+       two swapped LSB drivers or a stuck DOUT0 passed with 0 LSB.
+     - high
+     - Eight points a range, chosen so that every bit is 0 at one point and 1 at another, at spread
+       fractional positions within their codes. The error is against the fitted line, quantization
+       included.
+     - convert rows dc_error_narrow, dc_error_wide and converts_at_typical at every corner; one run
+       outside CI with the drivers of bits 0 and 1 swapped
+     - yes, met on the extraction: 0.53 LSB (1.6 Vpp) and 0.48 LSB (0.8 Vpp) worst; the run with the drivers of bits 1 and 2 swapped reads 2.02 and 2.07 LSB (design notes)
+   * - V2
+     - The README called every figure schematic and every code ideal, while the logic power is
+       gate-level, the reset test RTL, and the old points sat at code centres.
+     - medium
+     - Every figure names its source (schematic, extracted, gate-level, RTL) and its run.
+     - README results table
+     - yes
+   * - V3
+     - DONE rose at the clock edge that changed DOUT, so a receiver capturing DOUT on DONE's rising
+       edge saw it change.
+     - medium
+     - DONE rises at the falling edge of cycle 15, half a cycle after DOUT, and falls at the falling
+       edge of cycle 0.
+     - logic testbench (DOUT stable 50 ns before and 1 us after DONE rises); convert reads DOUT at
+       DONE's rising edge
+     - yes, the logic testbench passes 5863 checks with 0 failures (the old RTL fails 114); convert decodes at DONE's rising edge
+   * - V4
+     - The hand e_n used 8kT/(3 gm1), 34 % under the kit's channel noise, and agreed with .noise at
+       1 MHz only because its flicker term was 29 % high.
+     - medium
+     - The hand e_n uses the kit's BSIM4 thermal (tnoimod = 1) and flicker (fnoimod = 1) expressions
+       at the pair's operating point, and prints the long-channel formula beside it.
+     - hand e_n tests at 1 kHz, 1 MHz, 10 MHz and 100 MHz within 10 %, flicker alone at 1 kHz and
+       thermal alone at 100 MHz
+     - yes, the hand e_n is within 0.1 % of .noise at tt at all four frequencies; the former listed miss at 100 MHz passes
+   * - V5
+     - A noise sweep stopped before the output rolled off integrated 7.8 % low without complaint.
+     - low
+     - The integration refuses a spectrum that has not rolled off by its last point and exposes the
+       density.
+     - noise tests with a truncated sweep (must fail) and a known white density
+     - yes, tests pass; the real spectra leave 0.7 to 1.1 % beyond their last point, under the 3 % bound
+   * - V6
+     - The DC fit scaled the input by the LSB and then fitted a gain, so its LSB had no effect, and a
+       test asserted that.
+     - low
+     - The fit also reports the gain error against the stated LSB.
+     - DC-fit tests with gains of 2 and 0.5; convert prints each range's gain error
+     - yes, tests pass; convert reads gain errors of 0.04 % and 0 %
+   * - V7
+     - preamp.sp carried the plan's 145 uV.
+     - low
+     - Its comments carry the measured budget and the kit's noise factor.
+     - reading preamp.sp
+     - yes, preamp.sp carries the extracted budget (146.6 uV at tt, 15.9 % flicker) and the factor 1.65 x 4kT gm
+   * - V8
+     - VREFP sinks the bias replica's current, 3 to 7 uA, which a reference that cannot sink would not
+       take.
+     - low
+     - The datasheet states the sink current; the convert bench prints the net DC current of both
+       pins under reset and converting.
+     - convert rows vrefp_sink_reset and vrefp_sink_conv at every corner
+     - yes, met: 3.16 to 6.17 uA under reset; -0.49 to 3.65 uA converting (the pin sources 0.49 uA at ss_cold); the README states both
+   * - P1
+     - Once the comparator is drawn, signoff renumbers its devices and splits them into fingers, so
+       the per-device noise vectors and @m probes of cmp_noise and preamp_op void their runs.
+     - high
+     - Benches on the comparator read ports, its own nets and the total output noise. The flicker
+       share comes from a fit of the output spectrum. preamp_op instantiates the preamp schematic.
+     - cmp_noise, cmp_delay and cmp_offset on the extraction at every corner; the spectrum-fit test
+     - yes, met on the extraction: 167.4 uV, 1.80 ns, 2.34 mV at the worst corners; the fit's flicker share agrees with the former per-device sum within 0.1 point at tt on the schematic
+   * - P2
+     - A fault planted in preamp.sp would not reach the extraction, and even on the schematic it left
+       sndr_narrow above 55 dB at ff_hot.
+     - high
+     - The model's fault goes into a block that stays schematic (the L bootgates' boost capacitor),
+       shown first to drop sndr_narrow 5 dB under its limit at every corner.
+     - signoff's fault run on sndr_narrow
+     - no, the model is not built (listed in signoff/pending)
+   * - P3
+     - A command bench's own decks get no $ROOT and no link to the co-simulation image, and its
+       netlist holds only the cells that it lists.
+     - medium
+     - The model and convert command benches list every leaf cell, write their decks with the path
+       filled in and link the image themselves.
+     - convert and model at every corner
+     - no, both command benches come with the model (listed in signoff/pending)
+   * - P4
+     - Convert on the extraction, the model's sampler runs, the comparator's configuration and the
+       faults came to about 38 minutes on the critical path.
+     - medium
+     - Harmonic coefficients from a 16-sample tone, convert's model from DC runs only, the flow on
+       one core, and a table of timed benches in the design notes.
+     - .ci/run timed on a clean clone
+     - @P4@
+   * - P5
+     - The latch's noise has no ngspice measurement.
+     - low
+     - The model adds it as a stated hand estimate.
+     - the SNDR rows' wording
+     - no, the model is not built (listed in signoff/pending)

@@ -10,11 +10,11 @@ JOBS ?= 4
 
 # each block's shortest bench at every crossing, then the converter, whose shortest bench is convert
 crossings: build
-	-signoff sim $(OUTSIDE) $(SHORT_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/runs/crossings
+	-signoff sim $(OUTSIDE) $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/runs/crossings
 	@cat build/runs/crossings/spec/table.md
 
 crossings-convert: build
-	-signoff sim $(OUTSIDE) convert --corner $(CROSSINGS) -j $(JOBS) --out build/runs/crossings-convert
+	-signoff sim $(OUTSIDE) convert --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/runs/crossings-convert
 	@cat build/runs/crossings-convert/spec/table.md
 
 sampler-comparator: build

@@ -18,66 +18,91 @@ VREFN --> capdrv low rail            bias (constant gm) --> preamp tail and casc
 
 ## Results
 
-Every figure below is on the schematic, because no block is drawn yet. The run named for each figure is `signoff run signoff/mosnib.toml` on this commit, one bench
-at the corners shown; the worst corner is given.
+The comparator (preamp, its 40 fF capacitors, latch and clock buffer) is drawn in Magic by
+layout/comparator.tcl and passes DRC and LVS in `signoff run signoff/comparator.toml`. Every bench
+that holds the comparator simulates its extracted netlist (capacitance only); every other block is
+simulated from its schematic. The source column says which. Each figure below comes from the run
+named beside it on this commit's circuits, and the worst of the locked corners (tt, ss_cold,
+ff_hot) is given.
 
-| figure | limit | result | worst at | run |
-|---|---|---|---|---|
-| sampler SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 109.1 dB | ss_cold | sampler, 3 corners |
-| sampler SFDR, 0.8 Vpp, 242 kHz (own row) | at least 68 dB | 102.7 dB | tt | sampler_narrow, 3 corners |
-| comparator noise, input-referred (.noise estimate) | at most 250 uV rms | 196.6 uV rms | ff_hot | cmp_noise, 3 corners |
-| comparator noise, stretch | at most 150 uV rms | 137.6 to 196.6 uV rms, missed | ff_hot | cmp_noise, 3 corners |
-| decision time at 0.4 mV overdrive | at most 15 ns | 0.61 ns | ss_cold | cmp_delay, 3 corners, Vcmi 0.85, 0.9, 0.95 V |
-| comparator offset sigma | at most 4 mV | 1.72 mV | tt | cmp_offset, 30 fixed-seed mismatch samples |
-| DC error after gain and offset fit, both ranges | at most 1.5 LSB | 0 LSB (every code ideal) | all | convert, 3 corners |
-| DONE pulses in 32 conversions (own row) | exactly 30 | 30 | all | convert, 3 corners |
-| supply power at 500 kS/s | at most 0.35 mW | 0.165 mW (logic 0.021 mW) | tt | power, tt |
-| bias tail after a 1 us and a 10 ms supply ramp | 0.9 to 1.1 | 0.99995 | ss_cold | startup, 3 corners |
-| bootstrap device stress, 10 % beyond full scale (own rows) | at most 1.98 V | 1.944 V (gate-source) | ff_hot | boot_stress, 3 corners |
-| top-plate switch on-resistance (own row) | at most 500 Ohm | 369 Ohm | ss_cold | switch_ron, 3 corners |
-| MSB driver to VREFP, to VREFN (own rows) | at most 1 kOhm | 461 Ohm, 286 Ohm | ss_cold | switch_ron, 3 corners |
-| MSB input leg, worst and spread over 0.5 to 1.3 V (own rows) | 300 Ohm, 40 % | 82 Ohm, 6.7 % | ff_hot, ss_cold | switch_ron, 3 corners |
-| preamp Vds - Vdsat, at Vcmi 0.85 and 0.95 V (own row) | at least 50 mV | 99 mV | ss_cold, 0.85 V | preamp_op, 3 corners |
-| preamp DC gain (own row) | at least 6 | 10.4 | ss_cold, 0.85 V | preamp_op, 3 corners |
-| logic outputs unknown after reset | 0 | 0 | | logic_reset, Icarus |
-| reference power, VREFP and VREFN (negative: the pin sinks) | reported apart | -2.5 uW and -1.5 uW | tt | power, tt |
+| figure | limit | result | worst at | source | run |
+|---|---|---|---|---|---|
+| sampler SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | @sfdr_sampler@ | @sfdr_sampler_at@ | schematic (no comparator) | sampler, `signoff run signoff/mosnib.toml` |
+| sampler SFDR, 0.8 Vpp, 242 kHz (own row) | at least 68 dB | @sfdr_narrow@ | @sfdr_narrow_at@ | schematic (no comparator) | sampler_narrow, same run |
+| comparator noise, input-referred (.noise estimate) | at most 250 uV rms | 167.4 uV rms (146.6 at tt) | ff_hot | extracted | cmp_noise, same run |
+| comparator noise, stretch | at most 150 uV rms | 123.7 to 167.4 uV rms, missed at ff_hot | ff_hot | extracted | cmp_noise, same run |
+| decision time at 0.4 mV overdrive | at most 15 ns | 1.80 ns | ss_cold | extracted | cmp_delay, same run and `signoff run signoff/comparator.toml` |
+| decision time at Vcmi 0.85 and 0.95 V (own row) | at most 15 ns | 1.81 ns | ss_cold | extracted | cmp_delay, same run |
+| comparator offset sigma | at most 4 mV | 2.34 mV | tt | extracted | cmp_offset, 30 fixed-seed mismatch samples, same run |
+| DC error after gain and offset fit, 1.6 Vpp | at most 1.5 LSB | 0.53 LSB | tt, ss_cold | extracted comparator, schematic rest | convert, same run |
+| DC error after gain and offset fit, 0.8 Vpp | at most 1.5 LSB | 0.48 LSB | every corner | extracted comparator, schematic rest | convert, same run |
+| DONE pulses in 32 conversions (own row) | exactly 30 | 30 | every corner | extracted comparator, schematic rest | convert, same run |
+| VREFP sink under reset (own row) | 3 to 7 uA | 3.16 to 6.17 uA | ss_cold, ff_hot | extracted comparator, schematic rest | convert, same run |
+| VREFP net current converting, positive sinking (own row) | -7 to 7 uA | -0.49 to 3.65 uA | ss_cold, ff_hot | extracted comparator, schematic rest | convert, same run |
+| supply power at 500 kS/s | at most 0.35 mW | @power@ | tt | analog: extracted comparator, schematic rest; logic: gate-level (OpenSTA) | power, same run |
+| bias tail after a 1 us and a 10 ms supply ramp | 0.9 to 1.1 | @startup@ | @startup_at@ | schematic | startup, same run |
+| bootstrap device stress, 10 % beyond full scale (own rows) | at most 1.98 V | @boot@ | ff_hot | schematic | boot_stress, same run |
+| top-plate switch on-resistance (own row) | at most 500 Ohm | 369 Ohm | ss_cold | schematic | switch_ron, same run |
+| MSB driver to VREFP, to VREFN (own rows) | at most 1 kOhm | 461 Ohm, 286 Ohm | ss_cold | schematic | switch_ron, same run |
+| MSB input leg, worst and spread over 0.5 to 1.3 V (own rows) | 300 Ohm, 40 % | @leg@ | @leg_at@ | schematic | switch_ron, same run |
+| preamp Vds - Vdsat, at Vcmi 0.85 and 0.95 V (own row) | at least 50 mV | 99 mV | ss_cold, 0.85 V | schematic (preamp alone) | preamp_op, same run |
+| preamp DC gain (own row) | at least 6 | 10.4 | ss_cold, 0.85 V | schematic (preamp alone) | preamp_op, same run |
+| logic outputs unknown after reset | 0 | 0 | | RTL (Icarus) | logic_reset, same run |
+| comparator DRC errors, LVS | 0, match | 0, match (39 devices, 9 ports) | | layout | `signoff run signoff/comparator.toml` |
+| reference power, VREFP and VREFN (negative: the pin sinks) | reported apart | @refpower@ | tt | extracted comparator, schematic rest | power, same run |
 
-Not yet measured, and listed in `signoff/pending`: the model's SNDR and its agreement with the
-transistors, the logic bench around the model, and the logic's flow slack and routing. The
-comparator is not drawn yet, so its rows hold the schematic, not an extracted layout. The
-sampler's SFDR is that of a noiseless transient, so it shows linearity, not margin in silicon.
+The DC points are placed so that every DOUT bit is 0 at one point of a range and 1 at another, each
+a fraction of an LSB above its code's transition, so the errors include quantization. The codes sit
+at or one code above the ideal ones (the comparator's offset on the extraction is about 0.1 mV).
+The noise figures are `.noise` estimates of the preamp with the latch as its load, as the
+specification defines them; ngspice has no periodic noise analysis. The sampler's SFDR is that of a
+noiseless transient, so it shows linearity, not margin in silicon.
+
+Runs outside CI (design notes, "Corners and mismatch"): every block's shortest bench at the corner
+crossings, the converter at the crossings and with five fixed-seed mismatch samples, the sampler with
+the comparator attached at ideal codes, and a converter with two LSB drivers swapped.
+
+Not yet built, and listed in `signoff/pending`: the real-number model and its rows (SNDR, agreement
+with the transistors), the logic bench around the model, the logic's flow (slack and routing), the
+model's and the logic's planted faults, and the datasheet. The sampler run with the comparator is a
+listed miss (it reads 2.5 dB above the sampler bench rather than within 1 dB of it).
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VREFP, VREFN | analog in | 1.1 V and 0.7 V; VREFP must not lead VDD at power-up, and its buffer must sink the bias block's cascode-gate current (about 4.5 uA at typical, 3 to 7 uA over corners) |
+| VREFP, VREFN | analog in | 1.1 V and 0.7 V, each from a source of at most 10 Ohm with 1 nF at the pin; VREFP must not lead VDD at power-up, and its source must sink the bias block's cascode-gate current (4.5 uA at typical, 3 to 7 uA over corners under reset) while also supplying the DAC's charge, so its net DC current while converting runs from 0.5 uA sourced to 3.6 uA sunk |
 | VINP, VINN | analog in | differential input, common mode 0.9 V +- 50 mV |
 | CLK | digital in | 8 MHz, 16 cycles a conversion |
 | RST_N | digital in | asynchronous reset, active low |
 | RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; taken at the start of each conversion |
 | DOUT[9:0] | digital out | offset binary code, registered |
-| DONE | digital out | high for one CLK cycle after each conversion, except the first after reset or a RANGE change |
+| DONE | digital out | rises at the falling edge of cycle 15, half a cycle (62.5 ns) after DOUT changes, and falls at the falling edge of cycle 0; after each conversion except the first after reset or a RANGE change. Capture DOUT on DONE's rising edge: it is stable 62.5 ns before and 1.94 us after |
 
 ## Use
 
 Two commands, from the repository root:
 
-- `make convert` converts 8 DC points in each range at the typical corner and prints the codes,
-  the error of each after a gain and offset fit, and the DONE count (about 17 minutes).
-- `make test` builds the co-simulated logic and runs the project's tests (measurements on known
-  signals, the logic testbenches, the reset test, the hand e_n check against `.noise`).
+- `make convert` builds the logic and the comparator's layout, converts 8 DC points in each range
+  at the typical corner on the extracted comparator, and prints the codes, the error of each after
+  a gain and offset fit, the DONE count and the reference pins' currents (about 12 minutes).
+- `make test` builds the same and runs the project's tests (measurements on known signals, the
+  logic testbenches, the reset test, the hand e_n against `.noise`).
 
 `CORNER=ss_cold make convert` runs another corner. `.ci/run` builds everything, runs `make test`,
 then `signoff run` on each configuration in signoff/, and prints the open items in `signoff/pending`.
+`make layout-png` redraws doc/comparator_layout.png from the built GDS (with `$PYTHON_EXE`, which
+has the klayout module). The runs outside CI are `make crossings`, `make crossings-convert`,
+`make sampler-comparator` and `make mismatch`; they write under build/runs/.
 
 ## Required tools
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF
   OPEN means that every failing item stands in `signoff/pending`.
-- ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog, Yosys, OpenSTA, and the
-  sky130A PDK under `PDK_ROOT`.
+- ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog, Yosys, OpenSTA, Magic (it
+  runs the kit's device generators), and the sky130A PDK under `PDK_ROOT`. signoff's DRC and LVS
+  use KLayout, Magic and netgen.
 - Python 3.11 with the packages in requirements.txt.
 
 ## Layout of the repository
@@ -87,7 +112,11 @@ then `signoff run` on each configuration in signoff/, and prints the open items 
 | cells/ | one subcircuit a file; cdac.sp is generated by tools/gen_cdac.py |
 | rtl/ | sar_logic and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts, one per row of the specification |
-| mosnib_meas/ | measurements (spectrum, DC fit, noise, offset, conversions, hand e_n) |
+| mosnib_meas/ | measurements (spectrum, DC fit, noise, offset, conversions, hand e_n, held samples from residues) |
 | tests/ | pytest tests, logic testbenches, planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review and design notes |
+| layout/ | comparator.tcl, the Magic script that draws the comparator |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| runs/ | the configuration of the runs outside CI |
+| mk/ | make rules for the logic, the layout and the runs outside CI |
+| tools/ | the DAC netlist generator, the logic power script, the layout plot |
+| doc/ | design review, design notes and the layout plot |
