@@ -92,7 +92,9 @@ Whole converter
   puts benches/ first on the path, so ``mosnib_meas`` was not found. The post scripts run as
   modules from the repository root.
 - **DC points on code transitions.** The first DC points sat exactly on code transitions, so
-  quantization alone gave errors of up to 0.5 LSB. Every point now sits in the middle of its code.
+  quantization alone gave errors of up to 0.5 LSB. The points then sat in the middle of their codes,
+  which hid any error under half an LSB, and now lie at spread fractions of their codes, chosen so
+  that every DOUT bit is 0 at one point and 1 at another.
 - **Current into VREFP.** The cascode-gate replica returns its current (about 4.5 uA at typical,
   3 to 7 uA over the corners) into VREFP, so VREFP sinks net current while converting: the power
   bench reads -2.5 uW from VREFP at typical. The reference buffer must be able to sink it.
@@ -132,8 +134,9 @@ Noise measurement
 
 - **Hand flicker 30 % high with the kit's own expression.** The nfet_01v8 card sets
   lintnoi = -1e-7, which ngspice's showmod prints as NAN, and which doubles Leff squared in the
-  strong-inversion flicker term. The hand e_n includes it and agrees with ``.noise`` within 0.1 %
-  from 1 kHz to 100 MHz at tt (the hand e_n tests).
+  strong-inversion flicker term. The hand e_n includes it, and the hand e_n test at tt prints
+  314.8, 20.04, 12.07 and 10.43 nV/rtHz at 1 kHz, 1 MHz, 10 MHz and 100 MHz against ``.noise``'s
+  314.97, 20.05, 12.08 and 10.44.
 - **Noise moved when the wire estimates left.** Removing the 1 fF wire estimates from the preamp
   and latch moved cmp_noise on the schematic at tt from 168.0 to 169.5 uV, C_L from 52.2 to
   51.1 fF. The drawn wiring then adds about 20 fF (see the comparison below).
@@ -149,8 +152,9 @@ Conversions
   a point is off by one code at most; a run at tt read 0.71 LSB (0.8 Vpp) and 1.07 LSB (1.6 Vpp),
   as predicted. Swapping the drivers of bits 1 and 2 (the up and dn inputs of xdrvp1/xdrvp2 and
   xdrvn1/xdrvn2 in cells/sampler.sp, on a copy of the tree) read 2.02 LSB in the 1.6 Vpp range and
-  2.07 LSB in the 0.8 Vpp range at tt, so the new points catch it. On the unchanged converter the
-  same bench reads 0.30 and 0.40 LSB, quantization only.
+  2.07 LSB in the 0.8 Vpp range at tt, so the new points catch it. These runs and the unchanged
+  converter's 0.30 and 0.40 LSB beside them were made with the comparator's schematic, before it
+  was drawn; on the extraction the unchanged converter reads 0.53 and 0.48 LSB.
 
 Sampler with the comparator
 ---------------------------
@@ -310,7 +314,55 @@ locked ss_cold's, both with wide margins to their limits, so no crossing became 
 Mismatch: ``make mismatch`` runs convert at tt with five fixed-seed mismatch samples of every
 transistor (the kit gives cap_mim_m3_1 no per-instance mismatch, so the DAC's ratios stay ideal).
 
-@mismatch_table@
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - worst, 1.6 Vpp, LSB
+     - worst, 0.8 Vpp, LSB
+     - DONE pulses
+     - codes (error, LSB), 1.6 Vpp
+     - codes (error, LSB), 0.8 Vpp
+   * - nominal
+     - 0.534
+     - 0.476
+     - 30
+     - 72 (-0.07), 197 (-0.21), 351 (+0.53), 470 (-0.41), 563 (+0.16), 719 (+0.21), 838 (-0.14), 952 (-0.08)
+     - 106 (+0.18), 227 (-0.42), 391 (-0.22), 471 (+0.48), 553 (+0.07), 655 (-0.03), 787 (+0.27), 896 (-0.33)
+   * - sample 1
+     - 0.534
+     - 0.415
+     - 30
+     - 74 (-0.07), 199 (-0.21), 353 (+0.53), 472 (-0.41), 565 (+0.16), 721 (+0.21), 840 (-0.14), 954 (-0.08)
+     - 108 (-0.17), 230 (+0.30), 393 (-0.41), 473 (+0.33), 555 (-0.03), 657 (-0.07), 789 (+0.30), 898 (-0.24)
+   * - sample 2
+     - 0.536
+     - 0.351
+     - 30
+     - 76 (+0.16), 201 (+0.02), 354 (-0.22), 474 (-0.16), 567 (+0.41), 722 (-0.54), 842 (+0.13), 956 (+0.19)
+     - 110 (+0.24), 231 (-0.30), 395 (-0.03), 474 (-0.29), 557 (+0.34), 659 (+0.29), 790 (-0.35), 900 (+0.10)
+   * - sample 3
+     - 0.162
+     - 0.437
+     - 30
+     - 74 (+0.00), 199 (+0.01), 352 (-0.05), 472 (+0.16), 564 (-0.16), 720 (+0.08), 839 (-0.12), 953 (+0.08)
+     - 107 (-0.22), 229 (+0.15), 393 (+0.31), 472 (-0.01), 554 (-0.44), 657 (+0.44), 788 (-0.30), 898 (+0.07)
+   * - sample 4
+     - 0.297
+     - 0.396
+     - 30
+     - 72 (+0.17), 197 (-0.00), 350 (-0.30), 470 (-0.27), 563 (+0.27), 719 (+0.28), 838 (-0.09), 952 (-0.06)
+     - 106 (+0.34), 227 (-0.27), 391 (-0.09), 470 (-0.40), 553 (+0.20), 655 (+0.09), 787 (+0.37), 896 (-0.24)
+   * - sample 5
+     - 0.162
+     - 0.398
+     - 30
+     - 71 (+0.00), 196 (+0.01), 349 (-0.05), 469 (+0.16), 561 (-0.16), 717 (+0.08), 836 (-0.12), 950 (+0.08)
+     - 104 (-0.21), 226 (+0.19), 390 (+0.40), 469 (+0.10), 551 (-0.30), 653 (-0.40), 785 (-0.09), 895 (+0.31)
+
+Every sample meets the 1.5 LSB limit, with 0.54 LSB at worst (sample 2, 1.6 Vpp). Each sample's
+codes shift together by up to four codes from the nominal run (about 3 mV at the top plates), which
+is the comparator's offset and which the offset fit takes out.
 
 Sampler with the comparator (design review R8): ``make sampler-comparator`` runs the sampling network
 with the comparator on the top plates, its latch in reset, and the drivers at each sample's ideal
@@ -320,3 +372,47 @@ SFDR, the same drive without the comparator 121.2 dB, and the sampler bench 119.
 comparator costs nothing measurable, but the figure lies 2.5 dB above the sampler bench's rather
 than within 1 dB of it, because the two drives leave different integration errors at this level
 (the largest spurs are on bins that are no harmonic). It stays listed as a miss with that reason.
+
+Timed benches
+-------------
+
+From ``.ci/run`` on a clean clone with an empty HOME on 8 cores: 14.9 minutes in all, of which
+``signoff run signoff/mosnib.toml`` took 14.6 minutes and the build, the tests (128 passed) and
+``signoff run signoff/comparator.toml`` (DRC, LVS, extraction, decision_time_drawn and the layout
+fault) under half a minute. Minutes are each run folder's time from its deck to its last log line.
+The critical path is convert at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - minutes
+   * - convert
+     - tt / ss_cold / ff_hot
+     - 11.2 / 11.2 / 10.7
+   * - sampler
+     - tt / ss_cold / ff_hot
+     - 3.4 / 3.4 / 3.3
+   * - sampler_narrow
+     - tt / ss_cold / ff_hot
+     - 3.4 / 3.4 / 3.4
+   * - power
+     - tt
+     - 1.8
+   * - boot_stress
+     - tt / ss_cold / ff_hot
+     - 1.1 / 1.0 / 1.0
+   * - cmp_offset
+     - tt, 30 mismatch samples
+     - 0.6 to 0.7 each
+   * - cmp_noise, cmp_delay (three common modes), preamp_op (two), startup, switch_ron
+     - every corner
+     - under 0.1 each
+   * - faults bias_no_startup, topsw_standard_pfet (startup and switch_ron at every corner)
+     - every corner
+     - under 0.1 in all
+
+Runs outside CI, on 8 cores beside other work: the short benches at the crossings took 9 minutes
+with two jobs, ``make crossings-convert`` about 12 minutes, ``make mismatch`` (six convert runs)
+22 minutes, and ``make sampler-comparator`` 4 minutes.

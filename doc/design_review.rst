@@ -219,7 +219,7 @@ flow and the CI budget, which are not built yet.
      - Harmonic coefficients from a 16-sample tone, convert's model from DC runs only, the flow on
        one core, and a table of timed benches in the design notes.
      - .ci/run timed on a clean clone
-     - @P4@
+     - partly: .ci/run on a clean clone took 14.9 minutes on 8 cores, bound by convert at tt (11.2 minutes); the model and the flow are not built yet (design notes, timed benches)
    * - P5
      - The latch's noise has no ngspice measurement.
      - low

@@ -21,14 +21,15 @@ VREFN --> capdrv low rail            bias (constant gm) --> preamp tail and casc
 The comparator (preamp, its 40 fF capacitors, latch and clock buffer) is drawn in Magic by
 layout/comparator.tcl and passes DRC and LVS in `signoff run signoff/comparator.toml`. Every bench
 that holds the comparator simulates its extracted netlist (capacitance only); every other block is
-simulated from its schematic. The source column says which. Each figure below comes from the run
-named beside it on this commit's circuits, and the worst of the locked corners (tt, ss_cold,
-ff_hot) is given.
+simulated from its schematic. The source column says which. Each figure below comes from the bench
+named beside it, run by `.ci/run` on a clean clone of commit c10c1ee (whose circuits and benches are
+unchanged since) at every locked corner (tt, ss_cold, ff_hot), and the worst corner is given. The
+layout is drawn in doc/comparator_layout.png.
 
 | figure | limit | result | worst at | source | run |
 |---|---|---|---|---|---|
-| sampler SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | @sfdr_sampler@ | @sfdr_sampler_at@ | schematic (no comparator) | sampler, `signoff run signoff/mosnib.toml` |
-| sampler SFDR, 0.8 Vpp, 242 kHz (own row) | at least 68 dB | @sfdr_narrow@ | @sfdr_narrow_at@ | schematic (no comparator) | sampler_narrow, same run |
+| sampler SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 118.4 dB | ff_hot | schematic (no comparator) | sampler, `signoff run signoff/mosnib.toml` |
+| sampler SFDR, 0.8 Vpp, 242 kHz (own row) | at least 68 dB | 119.0 dB | ff_hot | schematic (no comparator) | sampler_narrow, same run |
 | comparator noise, input-referred (.noise estimate) | at most 250 uV rms | 167.4 uV rms (146.6 at tt) | ff_hot | extracted | cmp_noise, same run |
 | comparator noise, stretch | at most 150 uV rms | 123.7 to 167.4 uV rms, missed at ff_hot | ff_hot | extracted | cmp_noise, same run |
 | decision time at 0.4 mV overdrive | at most 15 ns | 1.80 ns | ss_cold | extracted | cmp_delay, same run and `signoff run signoff/comparator.toml` |
@@ -39,17 +40,17 @@ ff_hot) is given.
 | DONE pulses in 32 conversions (own row) | exactly 30 | 30 | every corner | extracted comparator, schematic rest | convert, same run |
 | VREFP sink under reset (own row) | 3 to 7 uA | 3.16 to 6.17 uA | ss_cold, ff_hot | extracted comparator, schematic rest | convert, same run |
 | VREFP net current converting, positive sinking (own row) | -7 to 7 uA | -0.49 to 3.65 uA | ss_cold, ff_hot | extracted comparator, schematic rest | convert, same run |
-| supply power at 500 kS/s | at most 0.35 mW | @power@ | tt | analog: extracted comparator, schematic rest; logic: gate-level (OpenSTA) | power, same run |
-| bias tail after a 1 us and a 10 ms supply ramp | 0.9 to 1.1 | @startup@ | @startup_at@ | schematic | startup, same run |
-| bootstrap device stress, 10 % beyond full scale (own rows) | at most 1.98 V | @boot@ | ff_hot | schematic | boot_stress, same run |
+| supply power at 500 kS/s | at most 0.35 mW | 0.167 mW (logic 0.021 mW) | tt | analog: extracted comparator, schematic rest; logic: gate-level (OpenSTA) | power, same run |
+| bias tail after a 1 us and a 10 ms supply ramp | 0.9 to 1.1 | 1.00001 | ss_cold | schematic | startup, same run |
+| bootstrap device stress, 10 % beyond full scale (own rows) | at most 1.98 V | 1.944 V (gate-source) | ff_hot | schematic | boot_stress, same run |
 | top-plate switch on-resistance (own row) | at most 500 Ohm | 369 Ohm | ss_cold | schematic | switch_ron, same run |
 | MSB driver to VREFP, to VREFN (own rows) | at most 1 kOhm | 461 Ohm, 286 Ohm | ss_cold | schematic | switch_ron, same run |
-| MSB input leg, worst and spread over 0.5 to 1.3 V (own rows) | 300 Ohm, 40 % | @leg@ | @leg_at@ | schematic | switch_ron, same run |
+| MSB input leg, worst and spread over 0.5 to 1.3 V (own rows) | 300 Ohm, 40 % | 82 Ohm, 6.7 % | ff_hot, ss_cold | schematic | switch_ron, same run |
 | preamp Vds - Vdsat, at Vcmi 0.85 and 0.95 V (own row) | at least 50 mV | 99 mV | ss_cold, 0.85 V | schematic (preamp alone) | preamp_op, same run |
 | preamp DC gain (own row) | at least 6 | 10.4 | ss_cold, 0.85 V | schematic (preamp alone) | preamp_op, same run |
 | logic outputs unknown after reset | 0 | 0 | | RTL (Icarus) | logic_reset, same run |
 | comparator DRC errors, LVS | 0, match | 0, match (39 devices, 9 ports) | | layout | `signoff run signoff/comparator.toml` |
-| reference power, VREFP and VREFN (negative: the pin sinks) | reported apart | @refpower@ | tt | extracted comparator, schematic rest | power, same run |
+| reference power, VREFP and VREFN (negative: the pin sinks) | reported apart | -2.47 uW and -1.51 uW | tt | extracted comparator, schematic rest | power, same run |
 
 The DC points are placed so that every DOUT bit is 0 at one point of a range and 1 at another, each
 a fraction of an LSB above its code's transition, so the errors include quantization. The codes sit
