@@ -3,9 +3,9 @@
 import numpy as np
 
 CLOCK_PERIOD = 125e-9
-# DONE rises at the falling edge of cycle 15, 11 cycles after the input legs
-# open at the falling edge of cycle 4
-SAMPLE_BEFORE_DONE = 11 * CLOCK_PERIOD
+# DONE rises at the falling edge of cycle 15, 11.5 cycles after the top plates
+# open at the rising edge of cycle 4, which holds the sampled charge
+SAMPLE_BEFORE_DONE = 11.5 * CLOCK_PERIOD
 
 
 def _rising_crossings(time, signal, threshold):

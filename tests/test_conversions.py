@@ -52,11 +52,11 @@ def test_dout_read_where_done_rises():
     assert records[0][0] == pytest.approx(PERIOD + 15.5 * CLOCK_PERIOD - STEP / 2)
 
 
-def test_input_read_eleven_cycles_before_done():
+def test_input_read_where_the_top_plates_open():
     time, done, range_pin, vin, bits, vdd = waveforms([(0.0, 0, 5, True)])
     vin = time.copy()
     ((rise, _, sampled, _),) = decode(time, done, range_pin, vin, bits, vdd)
-    assert sampled == pytest.approx(rise - 11 * CLOCK_PERIOD)
+    assert sampled == pytest.approx(rise - 11.5 * CLOCK_PERIOD)
 
 
 def test_last_code_per_point_keeps_the_second():

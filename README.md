@@ -22,7 +22,7 @@ The comparator (preamp, its 40 fF capacitors, latch and clock buffer) is drawn i
 layout/comparator.tcl and passes DRC and LVS in `signoff run signoff/comparator.toml`. Every bench
 that holds the comparator simulates its extracted netlist (capacitance only); every other block is
 simulated from its schematic. The source column says which. Each figure below comes from the bench
-named beside it, run by `.ci/run` on a clean clone of commit c10c1ee (whose circuits and benches are
+named beside it, run by `.ci/run` on a clean clone of commit c10c1ee (whose circuits and decks are
 unchanged since) at every locked corner (tt, ss_cold, ff_hot), and the worst corner is given. The
 layout is drawn in doc/comparator_layout.png.
 
