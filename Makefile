@@ -8,19 +8,20 @@ all: build
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 include mk/runs.mk
 
-build: logic layout
+build: logic layout model-build
 
 test: build
 	$(PYTHON) -m pytest
 
-# signoff sim exits non-zero while the model's row is not measured, so the codes
-# and the reference currents are printed whenever the run left them.
+# The command bench prints the codes, the fit, the reference currents and the
+# model's codes on the same points; its log stays in the run folder.
 convert: build
-	-signoff sim $(CONFIG) convert --corner $(CORNER)
-	@grep -E '^vref[pn]_sink_' build/signoff/mosnib.sim.convert/spec/convert/$(CORNER)/run.log
-	@cat build/signoff/mosnib.sim.convert/spec/convert/$(CORNER)/post.log
+	signoff sim $(CONFIG) convert --corner $(CORNER)
+	@cat build/signoff/mosnib.sim.convert/spec/convert/$(CORNER)/command.log
 
 signoff: build
 	signoff run $(CONFIG)
