@@ -13,6 +13,7 @@ NAMES = {0: "narrow", 1: "wide"}
 
 
 def main():
+    """Print the converter's figures; return the last code of each DC point by range."""
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     columns = read_wrdata(run / "convert.txt", columns=28)
     time = columns[0]
@@ -22,8 +23,10 @@ def main():
 
     worst = {}
     gains = {}
+    points = {}
     for wide in (1, 0):
         vin, codes = last_code_per_point(records, wide)
+        points[wide] = (vin, codes)
         if vin.size != 8:
             sys.exit(f"convert: {vin.size} points converted in the {NAMES[wide]} range, expected 8")
         errors = fit_errors_lsb(vin, codes, LSB[wide])
@@ -46,6 +49,7 @@ def main():
     print(f"err_lsb = {max(worst.values()):.3f}")
     print(f"gain_error_wide_pct = {100 * gains[1]:.2f}")
     print(f"gain_error_narrow_pct = {100 * gains[0]:.2f}")
+    return points
 
 
 if __name__ == "__main__":

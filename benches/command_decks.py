@@ -1,0 +1,169 @@
+"""Decks that a command bench writes and runs itself.
+
+signoff fills in $ROOT, inlines includes and links the co-simulation image only
+in decks that it runs, so a command bench does the same here: each deck is the
+run's header and netlist, then the bench's own text with every relative
+include inlined and every path made absolute.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM_IMAGE = "build/logic/sar_cosim.vvp"
+COSIM_LINK = "sar_cosim.vvp"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def environment():
+    """The header, netlist and run folder that signoff passes to a command."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        run = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise DeckError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise DeckError(f"{path}: no such file")
+    run.mkdir(parents=True, exist_ok=True)
+    return header, netlist, run
+
+
+def netlist_cells(netlist):
+    """Names of the subcircuits that the netlist defines."""
+    names = set()
+    for line in Path(netlist).read_text().splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def require_extracted_comparator(netlist):
+    """Fail unless the netlist's comparator is the flat extraction of the layout.
+
+    signoff marks an extracted cell with a comment line before its .subckt, and
+    the extraction is flat, so it instantiates no preamp or latch subcircuit.
+    """
+    lines = Path(netlist).read_text().splitlines()
+    start = None
+    for number, line in enumerate(lines):
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() == "comparator":
+            start = number
+            break
+    if start is None:
+        raise DeckError(f"{netlist}: no comparator subcircuit")
+    if start == 0 or "extracted" not in lines[start - 1].lower():
+        raise DeckError(f"{netlist}: the comparator is not marked as extracted")
+    for line in lines[start + 1:]:
+        if re.match(r"^\s*\.ends", line, re.IGNORECASE):
+            return
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and any(
+            name in (field.lower() for field in fields[1:]) for name in ("preamp", "latch")
+        ):
+            raise DeckError(f"{netlist}: the comparator instantiates {line.strip()!r}, not flat")
+    raise DeckError(f"{netlist}: the comparator subcircuit has no .ends")
+
+
+def inline(path, root, provided, seen=()):
+    """The deck's text with relative includes inlined, recursively.
+
+    A file that defines only subcircuits which the netlist already provides is
+    dropped, as signoff drops a deck's own copies of the listed cells.
+    """
+    path = Path(path)
+    if not path.is_absolute():
+        path = root / path
+    if not path.is_file():
+        raise DeckError(f"{path}: no such file")
+    if path in seen:
+        raise DeckError(f"{path}: included from itself")
+    text = path.read_text()
+    defined = {match.group(1).lower() for match in map(SUBCKT.match, text.splitlines()) if match}
+    if defined and defined <= provided:
+        return f"* {path.relative_to(root)}: provided by the netlist\n"
+    out = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            out.append(inline(match.group(1), root, provided, (*seen, path)).rstrip("\n"))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def write_deck(bench, run, header, netlist, root=ROOT, replace=None):
+    """Write run/NAME.sp from the bench deck and return its path.
+
+    replace maps exact text of the bench deck to new text, for the lines that a
+    command sets per run (a parameter or a file name); each must be found.
+    """
+    bench = Path(bench)
+    body = inline(bench, root, netlist_cells(netlist))
+    title, _, rest = body.partition("\n")
+    for old, new in (replace or {}).items():
+        if old not in rest:
+            raise DeckError(f"{bench}: {old!r} not found to replace")
+        rest = rest.replace(old, new)
+    if "$ROOT/" + COSIM_IMAGE in rest:
+        image = root / COSIM_IMAGE
+        if not image.is_file():
+            raise DeckError(f"{image}: no such file, run make build")
+        link = run / COSIM_LINK
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(image)
+        rest = rest.replace("$ROOT/" + COSIM_IMAGE, "./" + COSIM_LINK)
+    rest = rest.replace("$ROOT", str(root))
+    deck = run / (bench.stem + ".sp")
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    return deck
+
+
+def run_ngspice(deck, run, timeout_minutes=40):
+    """Run ngspice on one deck in the run folder; its log is NAME.log."""
+    deck = Path(deck)
+    log = run / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
+                timeout=timeout_minutes * 60,
+            )
+        except subprocess.TimeoutExpired:
+            raise DeckError(f"{deck.name}: ngspice ran past {timeout_minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise DeckError(f"{deck.name}: ngspice exited {result.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered:
+            raise DeckError(f"{deck.name}: {line.strip()} (see {log})")
+    return text
+
+
+def printed(text, name):
+    """The value printed as 'name = number' in a log; exactly one is expected."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise DeckError(f"{name}: printed {len(values)} times, expected once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise DeckError(f"{name}: {values[0]!r} is not a number") from None
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,110 @@
+"""The converter on transistors, and the model with its noise off on the same DC points."""
+
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import command_decks as decks
+from benches import convert_post
+from mosnib_meas import blockfit
+
+MODEL = decks.ROOT / "build/model/obj/Vtb_mosnib"
+NAMES = {0: "narrow", 1: "wide"}
+REFERENCE_FIGURES = ("vrefp_sink_reset_ua", "vrefp_sink_conv_ua", "vrefn_sink_reset_ua", "vrefn_sink_conv_ua")
+
+
+def simulate(run, header, netlist):
+    """The converter transient beside the two DC block decks, each in its own folder."""
+    benches = {
+        "convert": "benches/convert.sp",
+        "dc_narrow": "benches/model_dc_narrow.sp",
+        "dc_wide": "benches/model_dc_wide.sp",
+    }
+    folders = {}
+    for name, bench in benches.items():
+        folder = run if name == "convert" else run / name
+        folder.mkdir(exist_ok=True)
+        folders[name] = (decks.write_deck(bench, folder, header, netlist), folder)
+    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        jobs = {name: pool.submit(decks.run_ngspice, deck, folder) for name, (deck, folder) in folders.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+    return logs, {name: folder for name, (_, folder) in folders.items()}
+
+
+def dc_model_parameters(folders):
+    """Sampler gain and offset of each range, and the attenuation, from the DC decks."""
+    parameters = {"noise": 0}
+    alphas = []
+    for wide, name in NAMES.items():
+        table = blockfit.read_dc_table(folders[f"dc_{name}"] / "dc.txt")
+        alpha, gain, offset, residual = blockfit.dc_parameters(table, wide)
+        alphas.append(alpha)
+        parameters[f"gain_{name}"] = gain
+        parameters[f"offset_{name}"] = offset
+        print(f"sampler_gain_{name} = {gain:.5f}")
+        print(f"sampler_offset_{name}_mv = {offset * 1e3:.3f}")
+        print(f"sampler_dc_residual_{name}_mv = {residual * 1e3:.3f}")
+    parameters["alpha"] = float(np.mean(alphas))
+    print(f"alpha = {parameters['alpha']:.5f}")
+    return parameters
+
+
+def model_codes(run, points, parameters):
+    """Codes of the model (noise off) at the converter's own DC inputs."""
+    if not MODEL.is_file():
+        raise decks.DeckError(f"{MODEL}: no such file, run make build")
+    inputs = run / "model_points.txt"
+    outputs = run / "model_codes.txt"
+    with open(inputs, "w") as handle:
+        for wide, (vin, _) in points.items():
+            for value in vin:
+                handle.write(f"{wide} {value:.9g}\n")
+    command = [str(MODEL), "+run=points", f"+points={inputs}", f"+codes={outputs}"]
+    command += [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    with open(run / "model.log", "w") as handle:
+        result = subprocess.run(command, cwd=run, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
+    if result.returncode != 0:
+        raise decks.DeckError(f"the model exited {result.returncode}, see {run / 'model.log'}")
+    codes = {}
+    for number, line in enumerate(outputs.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 3:
+            raise decks.DeckError(f"{outputs}:{number}: expected range, input and code")
+        codes[(int(fields[0]), round(float(fields[1]), 7))] = int(fields[2])
+    return codes
+
+
+def compare(points, codes):
+    worst = 0
+    for wide, (vin, transistor) in points.items():
+        for value, code in zip(vin, transistor):
+            key = (wide, round(float(f"{value:.9g}"), 7))
+            if key not in codes:
+                raise decks.DeckError(f"the model gave no code for {NAMES[wide]} {value * 1e3:+.2f} mV")
+            difference = codes[key] - int(code)
+            worst = max(worst, abs(difference))
+            print(f"model {NAMES[wide]:6s} {value * 1e3:+8.1f} mV  transistors {int(code):4d}  "
+                  f"model {codes[key]:4d}  difference {difference:+d}")
+    return worst
+
+
+def main():
+    try:
+        header, netlist, run = decks.environment()
+        decks.require_extracted_comparator(netlist)
+        logs, folders = simulate(run, header, netlist)
+        for name in REFERENCE_FIGURES:
+            print(f"{name} = {decks.printed(logs['convert'], name):.4f}")
+        os.environ["SIGNOFF_DIR"] = str(run)
+        points = convert_post.main()
+        parameters = dc_model_parameters(folders)
+        worst = compare(points, model_codes(run, points, parameters))
+    except (decks.DeckError, ValueError) as error:
+        decks.fail(str(error))
+    print(f"model_error_lsb = {worst}")
+
+
+if __name__ == "__main__":
+    main()

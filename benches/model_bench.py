@@ -1,0 +1,129 @@
+"""The model bench: block simulations at this corner, then the model on a sine in each range."""
+
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from benches import command_decks as decks
+from mosnib_meas import blockfit
+from mosnib_meas.ngspice_io import read_wrdata
+from mosnib_meas.noise import input_referred_rms
+
+MODEL = decks.ROOT / "build/model/obj/Vtb_mosnib"
+CYCLES = 983
+SEED = 1
+
+# The latch's input-referred noise has no ngspice measurement (ngspice has no
+# periodic noise analysis), so the model adds it as a hand estimate: about 80 uV
+# at the comparator's input once divided by the preamp's gain, at every corner.
+SIGMA_LATCH = 80e-6
+
+BLOCKS = {
+    "cmp_noise": "benches/cmp_noise.sp",
+    "dc_narrow": "benches/model_dc_narrow.sp",
+    "dc_wide": "benches/model_dc_wide.sp",
+    "tone_narrow": "benches/model_tone_narrow.sp",
+    "tone_wide": "benches/model_tone_wide.sp",
+}
+
+
+def simulate_blocks(run, header, netlist):
+    """Write each block deck in its own folder and run them side by side."""
+    folders = {}
+    for name, bench in BLOCKS.items():
+        folder = run / name
+        folder.mkdir(exist_ok=True)
+        folders[name] = (decks.write_deck(bench, folder, header, netlist), folder)
+    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        jobs = {name: pool.submit(decks.run_ngspice, deck, folder) for name, (deck, folder) in folders.items()}
+        for job in jobs.values():
+            job.result()
+    return {name: folder for name, (_, folder) in folders.items()}
+
+
+def preamp_noise(folder):
+    """Input-referred preamp noise from the cmp_noise deck, as its own post reads it."""
+    freq, gain = read_wrdata(folder / "gain.txt", columns=2)
+    freq_noise, total = read_wrdata(folder / "noise.txt", columns=2)
+    if freq.shape != freq_noise.shape or freq_noise[0] > 1.001e3 or freq_noise[-1] < 0.999e10:
+        raise decks.DeckError("cmp_noise: the noise sweep must span 1 kHz to 10 GHz on the ac points")
+    return input_referred_rms(freq_noise, total, gain[0])
+
+
+def model_parameters(folders):
+    """The model's parameters from this corner's block runs.
+
+    Attenuation, gain and offset come from the DC decks, whose top plates carry
+    the comparator. The tone decks leave it off (its input charge is nonlinear
+    at the held plates' swing), so their attenuation is about 1 % smaller, and
+    their coefficients are scaled to the DC gain, which keeps each harmonic's
+    ratio to the fundamental.
+    """
+    parameters = {"sigma_preamp": preamp_noise(folders["cmp_noise"]), "sigma_latch": SIGMA_LATCH}
+    alphas = []
+    for wide, name in ((0, "narrow"), (1, "wide")):
+        table = blockfit.read_dc_table(folders[f"dc_{name}"] / "dc.txt")
+        alpha, gain, offset, _ = blockfit.dc_parameters(table, wide)
+        alphas.append(alpha)
+        record = blockfit.read_tone(folders[f"tone_{name}"] / "tone.txt")
+        amplitude = blockfit.TONE_BACKOFF * (0.4 if wide == 0 else 0.8)
+        fit = blockfit.tone_coefficients(record, amplitude, alpha, wide)
+        scale = gain / fit["gain"]
+        parameters[f"gain_{name}"] = gain
+        parameters[f"offset_{name}"] = offset
+        parameters[f"c2_{name}"] = fit["c2"] * scale
+        parameters[f"c3_{name}"] = fit["c3"] * scale
+    parameters["alpha"] = sum(alphas) / len(alphas)
+    return parameters
+
+
+def plusargs(parameters):
+    return [f"+{name}={value:.9g}" for name, value in parameters.items()]
+
+
+def run_model(run, parameters):
+    """The model on a coherent sine in each range; its codes go to the run folder."""
+    if not MODEL.is_file():
+        raise decks.DeckError(f"{MODEL}: no such file, run make build")
+    command = [str(MODEL), "+run=sines", f"+out={run}", f"+seed={SEED}", *plusargs(parameters)]
+    log = run / "model.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=run, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
+    if result.returncode != 0:
+        raise decks.DeckError(f"the model exited {result.returncode}, see {log}")
+    figures = []
+    for name in ("narrow", "wide"):
+        spectrum = subprocess.run(
+            [sys.executable, "-m", "mosnib_meas.codes_spectrum", str(run / f"codes_{name}.txt"),
+             "--cycles", str(CYCLES), "--name", name],
+            cwd=decks.ROOT, capture_output=True, text=True,
+        )
+        if spectrum.returncode != 0:
+            raise decks.DeckError(f"spectrum of the {name} range: {spectrum.stderr.strip()}")
+        figures.append(spectrum.stdout.strip())
+    return "\n".join(figures)
+
+
+def main():
+    try:
+        header, netlist, run = decks.environment()
+        decks.require_extracted_comparator(netlist)
+        folders = simulate_blocks(run, header, netlist)
+        parameters = model_parameters(folders)
+        figures = run_model(run, parameters)
+    except (decks.DeckError, ValueError) as error:
+        decks.fail(str(error))
+
+    print(f"preamp_noise_uv = {parameters['sigma_preamp'] * 1e6:.2f}")
+    print(f"latch_noise_estimate_uv = {SIGMA_LATCH * 1e6:.1f}")
+    print(f"alpha = {parameters['alpha']:.5f}")
+    for name in ("narrow", "wide"):
+        print(f"sampler_gain_{name} = {parameters['gain_' + name]:.5f}")
+        print(f"sampler_offset_{name}_mv = {parameters['offset_' + name] * 1e3:.4f}")
+        print(f"sampler_c2_{name} = {parameters['c2_' + name]:.4g}")
+        print(f"sampler_c3_{name} = {parameters['c3_' + name]:.4g}")
+    print(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,2 @@
+.subckt digbuf in out vdd vss
+.ends digbuf

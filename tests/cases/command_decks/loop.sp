@@ -1,0 +1,2 @@
+looping deck
+.include tests/cases/command_decks/loop.sp

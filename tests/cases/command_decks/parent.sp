@@ -1,0 +1,3 @@
+.subckt parent a b
+xbuf a b vdd 0 digbuf
+.ends parent

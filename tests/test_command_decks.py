@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from benches import command_decks
+from benches.command_decks import DeckError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path("tests/cases/command_decks")
+
+
+def test_extracted_comparator_is_accepted():
+    command_decks.require_extracted_comparator(ROOT / CASES / "extracted.spice")
+
+
+@pytest.mark.parametrize("name", ["schematic.spice", "marked_not_flat.spice", "leaf.sp"])
+def test_schematic_comparator_is_refused(name):
+    with pytest.raises(DeckError):
+        command_decks.require_extracted_comparator(ROOT / CASES / name)
+
+
+def test_deck_inlines_parents_and_drops_provided_cells(tmp_path):
+    image = ROOT / command_decks.COSIM_IMAGE
+    if not image.is_file():
+        pytest.fail(f"{image} is missing: run make build first")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = ROOT / CASES / "extracted.spice"
+    deck = command_decks.write_deck(
+        CASES / "deck.sp", tmp_path, header, netlist, replace={".param code=512": ".param code=600"}
+    )
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "title of the case deck"
+    assert lines[1] == f".include {header}"
+    assert lines[2] == f".include {netlist}"
+    text = "\n".join(lines[3:])
+    assert ".subckt parent a b" in text
+    assert ".subckt digbuf" not in text
+    assert "provided by the netlist" in text
+    assert ".param code=600" in text and ".param code=512" not in text
+    assert 'sim_args=["./sar_cosim.vvp"]' in text
+    assert "$ROOT" not in text
+    assert (tmp_path / "sar_cosim.vvp").resolve() == image.resolve()
+
+
+def test_missing_replacement_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("\n")
+    with pytest.raises(DeckError):
+        command_decks.write_deck(
+            CASES / "deck.sp", tmp_path, header, ROOT / CASES / "extracted.spice",
+            replace={".param absent=1": ".param absent=2"},
+        )
+
+
+def test_include_loop_and_missing_file_fail():
+    with pytest.raises(DeckError):
+        command_decks.inline(CASES / "loop.sp", ROOT, set())
+    with pytest.raises(DeckError):
+        command_decks.inline(CASES / "absent.sp", ROOT, set())
+
+
+def test_printed_value():
+    log = "noise\nvn_uv = 146.6\nother = 2\n"
+    assert command_decks.printed(log, "vn_uv") == pytest.approx(146.6)
+    with pytest.raises(DeckError):
+        command_decks.printed(log + "vn_uv = 3\n", "vn_uv")
+    with pytest.raises(DeckError):
+        command_decks.printed(log, "absent")
+    with pytest.raises(DeckError):
+        command_decks.printed("vn_uv = abc\n", "vn_uv")
