@@ -6,7 +6,7 @@ CROSSINGS := ff_hot_lowv,ss_cold_passive_low,ff_hot_passive_high
 SHORT_BENCHES := startup switch_ron boot_stress sampler sampler_narrow cmp_noise cmp_delay preamp_op
 JOBS ?= 4
 
-.PHONY: crossings crossings-convert sampler-comparator mismatch
+.PHONY: crossings crossings-convert sampler-comparator mismatch linearity
 
 # each block's shortest bench at every crossing, then the converter, whose shortest bench is convert
 crossings: build
@@ -24,3 +24,7 @@ sampler-comparator: build
 mismatch: build
 	-signoff sim $(OUTSIDE) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/mismatch
 	@cat build/runs/mismatch/spec/table.md
+
+# capacitor matching on the model: DNL and INL by a fine ramp, seeded
+linearity: build
+	$(PYTHON) tools/linearity.py --out build/runs/linearity

@@ -1,0 +1,56 @@
+"""DNL and INL from the codes of a fine, noise-free input ramp."""
+
+import numpy as np
+
+CODES = 1024
+
+
+def transitions(vin, codes):
+    """Input at each code transition T[k], k = 1 to 1023, from a rising ramp.
+
+    T[k] lies halfway between the last ramp point below code k and the first at or
+    above it, so the ramp's step sets the resolution. A code that never appears
+    leaves its width zero. A ramp that is not rising, or codes that fall as the
+    input rises by more than one code (noise, or a non-monotonic converter), are
+    refused.
+    """
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes)
+    if vin.ndim != 1 or vin.shape != codes.shape or vin.size < 2 * CODES:
+        raise ValueError(f"need a ramp of at least {2 * CODES} points with one code each")
+    if not np.all(np.isfinite(vin)) or np.any(np.diff(vin) <= 0):
+        raise ValueError("the ramp must rise strictly")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= CODES:
+        raise ValueError(f"codes must be integers from 0 to {CODES - 1}")
+    if np.any(np.diff(codes) < 0):
+        raise ValueError("the codes fall along a rising ramp")
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        raise ValueError("the ramp must reach both end codes")
+
+    levels = np.empty(CODES)
+    levels[0] = np.nan
+    for code in range(1, CODES):
+        first = int(np.searchsorted(codes, code, side="left"))
+        levels[code] = 0.5 * (vin[first - 1] + vin[first])
+    return levels
+
+
+def dnl_inl(levels):
+    """DNL and INL in LSB of codes 1 to 1022, against the end-point line.
+
+    The end points are the first and last transitions, so the LSB is
+    (T[1023] - T[1]) / 1022. DNL[k] is the width of code k less one LSB and
+    INL[k] the distance of T[k] from the line; both arrays are indexed by code,
+    with NaN at codes 0 and 1023.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels[1:])):
+        raise ValueError(f"need {CODES - 1} finite transition levels")
+    lsb = (levels[-1] - levels[1]) / (CODES - 2)
+    if lsb <= 0:
+        raise ValueError("the transitions do not rise")
+    dnl = np.full(CODES, np.nan)
+    inl = np.full(CODES, np.nan)
+    dnl[1:-1] = np.diff(levels[1:]) / lsb - 1
+    inl[1:-1] = (levels[1:-1] - levels[1] - lsb * np.arange(CODES - 2)) / lsb
+    return dnl, inl

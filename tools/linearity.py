@@ -1,0 +1,88 @@
+"""DNL and INL of the model with seeded capacitor mismatch, by a fine noise-free ramp.
+
+The kit gives cap_mim_m3_1 no mismatch, so the unit capacitor's sigma comes from
+a published MIM matching coefficient: the IHP SG13G2 open-source PDK's ngspice
+capacitor models with mismatch (subcircuit cap_cmim) give one sigma of
+1 % / sqrt(area in um^2) a capacitor. Our 2 um x 2 um unit then has 0.5 %.
+"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mosnib_meas.linearity import dnl_inl, transitions  # noqa: E402
+
+MODEL = ROOT / "build/model/obj/Vtb_mosnib"
+MATCHING_PCT_UM = 1.0  # one sigma, % um, of a single MIM capacitor
+UNIT_SIDE_UM = 2.0
+FULL_SCALE = {0: 0.8, 1: 1.6}
+NAMES = {0: "narrow", 1: "wide"}
+
+
+def ramp(wide, step_lsb):
+    lsb = FULL_SCALE[wide] / 1024
+    half = FULL_SCALE[wide] / 2 + 2 * lsb
+    return np.arange(-half, half, step_lsb * lsb)
+
+
+def convert(folder, wide, vin, cap_sigma, seed):
+    points = folder / f"ramp_{NAMES[wide]}_{seed}.txt"
+    codes = folder / f"codes_{NAMES[wide]}_{seed}.txt"
+    points.write_text("".join(f"{wide} {value:.9g}\n" for value in vin))
+    command = [str(MODEL), "+run=points", f"+points={points}", f"+codes={codes}", "+noise=0",
+               f"+cap_sigma={cap_sigma:.6g}", f"+seed={seed}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"the model exited {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+    table = np.loadtxt(codes, ndmin=2)
+    if table.shape != (vin.size, 3):
+        sys.exit(f"{codes}: {table.shape[0]} codes for {vin.size} points")
+    return table[:, 2].astype(int)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--seeds", type=int, default=6)
+    parser.add_argument("--step", type=float, default=1 / 32, help="ramp step in LSB")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/linearity")
+    arguments = parser.parse_args()
+    if not MODEL.is_file():
+        sys.exit(f"{MODEL}: no such file, run make build")
+    arguments.out = arguments.out.resolve()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    cap_sigma = MATCHING_PCT_UM / 100 / UNIT_SIDE_UM
+
+    rows = []
+    curves = []
+    for wide in (0, 1):
+        vin = ramp(wide, arguments.step)
+        for seed in range(1, arguments.seeds + 1):
+            codes = convert(arguments.out, wide, vin, cap_sigma, seed)
+            dnl, inl = dnl_inl(transitions(vin, codes))
+            rows.append((NAMES[wide], seed, np.nanmax(np.abs(dnl)), np.nanmax(np.abs(inl)),
+                         np.nanstd(dnl)))
+            curves.append(np.column_stack([np.full(1024, wide), np.full(1024, seed), np.arange(1024), dnl, inl]))
+
+    np.savetxt(arguments.out / "dnl_inl.txt", np.vstack(curves), fmt="%.6g",
+               header="range seed code dnl_lsb inl_lsb")
+    lines = [f"unit capacitor sigma {100 * cap_sigma:.2f} %, ramp step {arguments.step} LSB, noise off", "",
+             "| range | seed | max abs DNL (LSB) | max abs INL (LSB) | DNL rms (LSB) |",
+             "|---|---|---|---|---|"]
+    lines += [f"| {name} | {seed} | {dnl:.3f} | {inl:.3f} | {rms:.3f} |" for name, seed, dnl, inl, rms in rows]
+    for name in NAMES.values():
+        worst = [row for row in rows if row[0] == name]
+        lines.append(f"| {name} | worst of {len(worst)} | {max(r[2] for r in worst):.3f} | "
+                     f"{max(r[3] for r in worst):.3f} | {max(r[4] for r in worst):.3f} |")
+    table = "\n".join(lines) + "\n"
+    (arguments.out / "table.md").write_text(table)
+    print(table)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+"""The datasheet's curves, drawn from the run folders of the benches that made them."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mosnib_meas.ngspice_io import read_wrdata  # noqa: E402
+from mosnib_meas.noise import input_referred_density  # noqa: E402
+from mosnib_meas.spectrum import sfdr_sndr  # noqa: E402
+
+CYCLES = 983
+FULL_SCALE = {"narrow": 0.8, "wide": 1.6}
+SIZE = (5.6, 3.2)
+
+
+def spectrum_plot(model_run, out, label):
+    figure, axes = plt.subplots(1, 2, figsize=(2 * SIZE[0], SIZE[1]), sharey=True)
+    for axis, name in zip(axes, ("narrow", "wide")):
+        codes = np.loadtxt(model_run / f"codes_{name}.txt")
+        count = codes.size
+        window_free = np.abs(np.fft.rfft(codes - codes.mean())) / (count / 2)
+        level = 20 * np.log10(np.maximum(window_free / 512, 1e-12))
+        frequency = np.arange(level.size) * 500.0 / count
+        figures = sfdr_sndr(codes, CYCLES)
+        axis.plot(frequency, level, linewidth=0.6)
+        axis.set_title(f"{FULL_SCALE[name]} Vpp: SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB",
+                       fontsize=9)
+        axis.set_xlabel("frequency (kHz)")
+        axis.set_ylim(-130, 5)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dBFS")
+    figure.suptitle(f"Model, 2048 conversions of a 240 kHz sine at -0.5 dBFS ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "model_spectrum.png", dpi=110)
+    plt.close(figure)
+
+
+def linearity_plot(linearity_run, out):
+    table = np.loadtxt(linearity_run / "dnl_inl.txt")
+    figure, axes = plt.subplots(2, 2, figsize=(2 * SIZE[0], 1.6 * SIZE[1]), sharex=True)
+    for column, (wide, name) in enumerate(((0, "0.8 Vpp"), (1, "1.6 Vpp"))):
+        rows = table[(table[:, 0] == wide) & (table[:, 1] == 1)]
+        for row, (index, label) in enumerate(((3, "DNL (LSB)"), (4, "INL (LSB)"))):
+            axis = axes[row, column]
+            axis.plot(rows[:, 2], rows[:, index], linewidth=0.6)
+            axis.set_ylabel(label)
+            axis.set_ylim(-0.5, 0.5)
+            axis.grid(alpha=0.3)
+        axes[0, column].set_title(f"{name}, capacitor mismatch seed 1, noise off", fontsize=9)
+        axes[1, column].set_xlabel("code")
+    figure.tight_layout()
+    figure.savefig(out / "linearity.png", dpi=110)
+    plt.close(figure)
+
+
+def noise_plot(cmp_noise_run, out, label):
+    freq, gain = read_wrdata(cmp_noise_run / "gain.txt", columns=2)
+    _, total = read_wrdata(cmp_noise_run / "noise.txt", columns=2)
+    density = input_referred_density(total, gain[0])
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(freq, density * 1e9, linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("nV/rtHz, referred by the DC gain")
+    axis.set_title(f"Comparator output noise over its DC gain ({label})", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "comparator_noise.png", dpi=110)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model-run", type=Path, required=True, help="a model bench's run folder")
+    parser.add_argument("--cmp-noise-run", type=Path, required=True, help="a cmp_noise run folder")
+    parser.add_argument("--linearity-run", type=Path, required=True, help="make linearity's folder")
+    parser.add_argument("--label", default="tt", help="the run named in the titles")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    arguments = parser.parse_args()
+    spectrum_plot(arguments.model_run, arguments.out, arguments.label)
+    linearity_plot(arguments.linearity_run, arguments.out)
+    noise_plot(arguments.cmp_noise_run, arguments.out, arguments.label)
+
+
+if __name__ == "__main__":
+    main()
