@@ -11,9 +11,9 @@ from mosnib_meas.offset import trip_point
 DECIDE_AFTER = 20e-9  # strobe edge to the sampled decision
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    time, vin, _, clk, _, outp, _, vdd = read_wrdata(run / "ramp.txt", columns=8)
+def trip_point_v(run):
+    """Differential input, inp - inn, at which the comparator's decision flips."""
+    time, vin, _, clk, _, outp, _, vdd = read_wrdata(Path(run) / "ramp.txt", columns=8)
     half = 0.5 * vdd[-1]
 
     high = clk > half
@@ -24,7 +24,11 @@ def main():
     strobe_time = time[rising]
     inputs = np.interp(strobe_time, time, vin)
     decisions = (np.interp(strobe_time + DECIDE_AFTER, time, outp) > half).astype(int)
-    print(f"vos_mv = {1e3 * trip_point(inputs, decisions):.4f}")
+    return trip_point(inputs, decisions)
+
+
+def main():
+    print(f"vos_mv = {1e3 * trip_point_v(os.environ['SIGNOFF_DIR']):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,9 @@
-"""The converter on transistors, and the model with its noise off on the same DC points."""
+"""The converter on transistors, and the model with its noise off on the same DC points.
+
+The model takes the sampler's gain and offset and the top-plate attenuation
+from the DC decks, and the comparator's offset from the offset deck, all at
+this corner and on this run's netlist.
+"""
 
 import os
 import subprocess
@@ -7,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import command_decks as decks
-from benches import convert_post
+from benches import cmp_offset_post, convert_post
 from mosnib_meas import blockfit
 
 MODEL = decks.ROOT / "build/model/obj/Vtb_mosnib"
@@ -21,6 +26,7 @@ def simulate(run, header, netlist):
         "convert": "benches/convert.sp",
         "dc_narrow": "benches/model_dc_narrow.sp",
         "dc_wide": "benches/model_dc_wide.sp",
+        "cmp_offset": "benches/cmp_offset.sp",
     }
     folders = {}
     for name, bench in benches.items():
@@ -48,6 +54,11 @@ def dc_model_parameters(folders):
         print(f"sampler_dc_residual_{name}_mv = {residual * 1e3:.3f}")
     parameters["alpha"] = float(np.mean(alphas))
     print(f"alpha = {parameters['alpha']:.5f}")
+
+    # The comparator keeps a bit when inp - inn, the N top plate less the P one,
+    # exceeds its trip point, and the model adds vos to that difference.
+    parameters["vos"] = -cmp_offset_post.trip_point_v(folders["cmp_offset"])
+    print(f"comparator_offset_mv = {parameters['vos'] * 1e3:.4f}")
     return parameters
 
 

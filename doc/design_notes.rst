@@ -171,6 +171,38 @@ Sampler with the comparator
   integration error in the held value. At reltol = 1e-5 they read 121 dB. The sampler benches in
   CI use reltol = 1e-5 too (119.0 dB at tt, against 117.7 dB at 1e-4).
 
+Model and logic flow
+--------------------
+
+- **Tone decks read a larger gain.** The model bench first took the sampler's gain from the
+  16-sample tone with the attenuation of the DC decks, and read 1.0106 at tt, 1.0088 at ss_cold and
+  1.0137 at ff_hot against about 0.9999 from the DC decks. The tone decks leave the comparator off
+  (its input charge is nonlinear at the held plates' swing), so their attenuation is about 1 %
+  smaller than that of the DC decks, which carry the comparator's input load. Gain, offset and
+  attenuation now come from the DC decks, and the tone's coefficients are scaled to the DC gain,
+  which keeps each harmonic's ratio to the fundamental.
+- **Harmonics near the integration floor.** The tone decks run at reltol = 1e-5. The third
+  harmonic reads about -120 dBc, about 20 dB above the floor in the 0.8 Vpp range and only just
+  above it in the 1.6 Vpp range. The second harmonic's bins lie at -125 to -150 dBc, among the
+  bins that carry no harmonic, so c2's size and sign are not resolved. Neither moves the SNDR.
+- **Model one code off the transistors.** With no comparator offset the model read one code
+  under the transistors at two points (1.6 Vpp at -251.7 mV and 0.8 Vpp at -32.1 mV) at every
+  corner, both points lying about 0.1 LSB above a transition, so model_error_lsb read 1 LSB, at its
+  limit. The extracted comparator trips at -0.15 mV at tt, which keeps bits that an ideal
+  comparator drops, so convert now runs the offset deck at its corner and gives the model that
+  offset. Those two points then agree, but the model reads one code above the transistors at
+  0.8 Vpp and -222.0 mV, where the transistors read 0.42 LSB low. The transistors' own errors after
+  the fit span -0.42 to +0.53 LSB, so a point that lies within about half an LSB of a transition
+  can differ by one code, and model_error_lsb stays at 1 LSB.
+- **Operating point of the DC decks.** At tt and ff_hot the DC decks print that dynamic gmin
+  stepping failed and then that true gmin stepping completed. The top plates float at time zero.
+  The transient starts from the completed operating point, and no error is printed.
+- **Flow settings.** The stock flow reads the clock period for ABC from the SDC's text and cannot
+  follow a Tcl variable, so ABC_CLOCK_PERIOD_IN_PS is set in flow/config.mk. Its make rules do not
+  follow edits to config.mk, so flow/run.sh starts every run from empty folders. The slow corner
+  is ss at 1.60 V and -40 C, whose flip-flops are slower than at 100 C, and the fast corner ff at
+  1.95 V and -40 C.
+
 Comparator before and after extraction
 --------------------------------------
 
@@ -373,14 +405,141 @@ comparator costs nothing measurable, but the figure lies 2.5 dB above the sample
 than within 1 dB of it, because the two drives leave different integration errors at this level
 (the largest spurs are on bins that are no harmonic). It stays listed as a miss with that reason.
 
+Model
+-----
+
+The model (model/mosnib_analog.sv) takes its parameters from block decks that the model and convert
+benches run at their own corner on the extracted comparator. The table holds them from ``.ci/run``
+on a clean clone of 450bfe7, with the model's figures on 2048 conversions of a 240 kHz sine at
+-0.5 dBFS in each range (seed 1). The comparator's input-referred noise in the model is the
+preamp's ``.noise`` figure combined with an 80 uV hand estimate for the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - preamp noise (cmp_noise deck), uV rms
+     - 146.62
+     - 123.68
+     - 167.35
+   * - attenuation Ctot / (Ctot + Cpar)
+     - 0.95874
+     - 0.96568
+     - 0.94922
+   * - sampler gain, 0.8 Vpp / 1.6 Vpp
+     - 0.99990 / 0.99991
+     - 0.99993 / 0.99993
+     - 0.99987 / 0.99989
+   * - sampler c3, 0.8 Vpp / 1.6 Vpp, 1/V^2
+     - -2.68e-5 / -4.97e-6
+     - -2.59e-5 / -6.77e-6
+     - -2.71e-5 / -5.83e-6
+   * - SNDR, 0.8 Vpp / 1.6 Vpp, dB
+     - 59.30 / 59.55
+     - 59.86 / 59.94
+     - 58.97 / 59.04
+   * - SFDR, 0.8 Vpp / 1.6 Vpp, dB
+     - 80.09 / 79.85
+     - 80.37 / 79.97
+     - 78.90 / 80.68
+   * - ENOB, 0.8 Vpp / 1.6 Vpp
+     - 9.56 / 9.60
+     - 9.65 / 9.67
+     - 9.50 / 9.51
+
+The SNDR agrees with the plan's sum. At ff_hot the comparator's 167.4 uV and the latch's 80 uV over
+an attenuation of 0.949 give 195 uV at the input, with kT/C's 34 uV and quantization's 225 uV a
+total of 300 uV against a 267 mV rms sine, 59.0 dB.
+
+Model against the transistors: convert runs the model with its noise off on the 16 DC points of the
+transistor transient. In the 450bfe7 run the model had no comparator offset and read one code under
+the transistors at two points at every corner (1 LSB, the limit). With the offset deck's trip point
+in the model (0.15 mV at tt), those points agree and one other reads one code above the
+transistors, so the figure stays 1 LSB (``signoff sim signoff/mosnib.toml convert --corner tt``).
+
+Capacitor matching (``make linearity``): the kit gives cap_mim_m3_1 no mismatch, so the unit
+capacitor's sigma comes from a published coefficient for MIM capacitors, the IHP SG13G2 open-source
+PDK's ngspice capacitor models with mismatch (subcircuit cap_cmim), which give one sigma of 1 % over
+the square root of the area in um^2. Our 2 um by 2 um unit then has 0.5 %, more than twice the
+plan's 0.22 %. Six seeds in each range, a noise-free ramp in steps of 1/32 LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - worst max abs DNL, LSB
+     - worst max abs INL, LSB
+     - worst DNL rms, LSB
+   * - 0.8 Vpp
+     - 0.219
+     - 0.156
+     - 0.018
+   * - 1.6 Vpp
+     - 0.219
+     - 0.145
+     - 0.019
+
+The largest DNL sits at the MSB transition. The comparator's noise at the input is about 174 uV
+rms at tt, 0.22 LSB, so the worst code width lies at the noise's rms and every other code's error
+far below it, and the DNL rms is a tenth of it. Capacitor matching therefore stays below the
+comparator's noise, as the specification claims, with this coefficient. The figures are quantized
+to the ramp's 1/32 LSB.
+
+The model's planted fault (design review P2): the plan put the fault in the bootstrap capacitor at a
+tenth of its size and asked for a schematic run that drops sndr_narrow at least 5 dB under 55 dB at
+every corner first. The runs below are the model bench (or its tone deck alone, noted) on a patched
+copy of the tree, the comparator extracted and every other block schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bootstrap capacitor at a tenth (w = l = 3.8 um), sndr_narrow, dB
+     - 59.47
+     - 33.97
+     - 58.99
+   * - bootstrap capacitor at a thirtieth (2.2 um), tone deck c3 narrow, 1/V^2
+     - -0.548 (HD3 -34 dBc)
+     - 
+     - -0.0053 (HD3 -74 dBc)
+   * - bootstrap capacitor at a hundredth (1.2 um), tone deck c3 narrow, 1/V^2
+     - -1.67 (HD3 -24 dBc)
+     - 
+     - -0.0063 (HD3 -73 dBc)
+   * - bootstrap capacitor's bottom plate on ground (no boost), tone deck c3 narrow
+     - -1.56 (HD3 -25 dBc)
+     - 
+     - -0.029 (HD3 -60 dBc)
+   * - input-leg width at a hundredth, tone deck c3 narrow
+     - -1.1e-4
+     - 
+     - -5.7e-5
+   * - constant-gm resistor ten times long, cmp_noise, uV rms
+     - 
+     - 
+     - 258 (SNDR about 57 dB)
+
+At ff_hot the input legs see 1.89 V of gate drive even without a boost and a low threshold, so no
+single slip of the sampling network that we tried distorts there, and the noise path needs a far
+larger slip than a tenfold resistor. The fault stays the bootstrap capacitor at a tenth. It fails
+sndr_narrow by 21 dB at ss_cold, and signoff's fault run catches it there. The every-corner margin
+that the review asked for is not met and stands in signoff/pending as a listed miss.
+
 Timed benches
 -------------
 
-From ``.ci/run`` on a clean clone with an empty HOME on 8 cores: 14.9 minutes in all, of which
-``signoff run signoff/mosnib.toml`` took 14.6 minutes and the build, the tests (128 passed) and
-``signoff run signoff/comparator.toml`` (DRC, LVS, extraction, decision_time_drawn and the layout
-fault) under half a minute. Minutes are each run folder's time from its deck to its last log line.
-The critical path is convert at tt.
+From ``.ci/run`` on a clean clone of 450bfe7 with an empty HOME on 8 cores: 18.6 minutes in all, of
+which ``signoff run signoff/mosnib.toml`` took 17.9 minutes (15.8 for the rows, 2.0 for the four
+faults) and the build, the tests (215 passed) and ``signoff run signoff/comparator.toml`` (DRC,
+LVS, extraction, decision_time_drawn and the layout fault) under a minute. Minutes are each run
+folder's time from its first file to its last. The critical path is convert at ss_cold, then the
+model's fault at three corners.
 
 .. list-table::
    :header-rows: 1
@@ -388,30 +547,43 @@ The critical path is convert at tt.
    * - bench
      - corner
      - minutes
-   * - convert
+   * - convert (transient, two DC decks and the model)
      - tt / ss_cold / ff_hot
-     - 11.2 / 11.2 / 10.7
+     - 11.5 / 11.8 / 11.2
    * - sampler
      - tt / ss_cold / ff_hot
-     - 3.4 / 3.4 / 3.3
-   * - sampler_narrow
-     - tt / ss_cold / ff_hot
-     - 3.4 / 3.4 / 3.4
+     - 4.0 / 4.0 / 3.6
    * - power
      - tt
-     - 1.8
+     - 3.6
+   * - sampler_narrow
+     - tt / ss_cold / ff_hot
+     - 3.3 / 3.3 / 3.2
+   * - flow (stock flow on one core, timing at two corners)
+     - none
+     - 3.1
+   * - model (five block decks side by side, then the model)
+     - tt / ss_cold / ff_hot
+     - 2.8 / 2.7 / 2.7
    * - boot_stress
      - tt / ss_cold / ff_hot
-     - 1.1 / 1.0 / 1.0
+     - 1.0 / 1.0 / 1.0
    * - cmp_offset
      - tt, 30 mismatch samples
-     - 0.6 to 0.7 each
+     - 0.5 to 1.0 each
+   * - logic_bench, logic_reset
+     - none
+     - 0.2, under 0.1
    * - cmp_noise, cmp_delay (three common modes), preamp_op (two), startup, switch_ron
      - every corner
      - under 0.1 each
-   * - faults bias_no_startup, topsw_standard_pfet (startup and switch_ron at every corner)
+   * - faults bootgate_small_boost_cap (model at every corner), range_at_cycle_one (logic_bench),
+       bias_no_startup, topsw_standard_pfet
      - every corner
-     - under 0.1 in all
+     - 2.0 in all
+
+Convert now also runs the offset deck beside its transient (about a minute, in parallel), which
+leaves its time unchanged.
 
 Runs outside CI, on 8 cores beside other work: the short benches at the crossings took 9 minutes
 with two jobs, ``make crossings-convert`` about 12 minutes, ``make mismatch`` (six convert runs)

@@ -113,7 +113,7 @@ The first complete converter was read as at a design review: every cell and benc
 transient at tt and ss_cold, and the noise bench against a hand calculation on the kit's own BSIM4
 noise equations. A second reading covered the plan's sections on the reference pins, the comparator
 layout, the model, the logic bench and flow, and the CPU time of CI. P2 to P5 concern the model, the
-flow and the CI budget, which are not built yet.
+flow and the CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -200,18 +200,19 @@ flow and the CI budget, which are not built yet.
      - A fault planted in preamp.sp would not reach the extraction, and even on the schematic it left
        sndr_narrow above 55 dB at ff_hot.
      - high
-     - The model's fault goes into a block that stays schematic (the L bootgates' boost capacitor),
-       shown first to drop sndr_narrow 5 dB under its limit at every corner.
-     - signoff's fault run on sndr_narrow
-     - no, the model is not built (listed in signoff/pending)
+     - The model's fault goes into a block that stays schematic (the bootstrap capacitor at a tenth
+       of its size), shown first to drop sndr_narrow 5 dB under its limit at every corner.
+     - signoff's fault run bootgate_small_boost_cap on sndr_narrow
+     - partly: the fault is caught (33.97 dB at ss_cold, .ci/run on a clean clone of 450bfe7), but the schematic run leaves 59.47 dB at tt and 58.99 dB at ff_hot, so the every-corner margin is not met; four more slips were tried and none distorts at ff_hot (design notes, Model); listed in signoff/pending
    * - P3
      - A command bench's own decks get no $ROOT and no link to the co-simulation image, and its
        netlist holds only the cells that it lists.
      - medium
      - The model and convert command benches list every leaf cell, write their decks with the path
-       filled in and link the image themselves.
-     - convert and model at every corner
-     - no, both command benches come with the model (listed in signoff/pending)
+       filled in and link the image themselves, and fail unless the comparator in their netlist is
+       the extraction.
+     - convert and model at every corner; tests of the deck writer and of the extraction check
+     - yes, both ran at every corner in .ci/run on a clean clone of 450bfe7 on the extracted comparator (model_agreement 1 LSB, sndr_narrow 58.97 dB worst)
    * - P4
      - Convert on the extraction, the model's sampler runs, the comparator's configuration and the
        faults came to about 38 minutes on the critical path.
@@ -219,10 +220,10 @@ flow and the CI budget, which are not built yet.
      - Harmonic coefficients from a 16-sample tone, convert's model from DC runs only, the flow on
        one core, and a table of timed benches in the design notes.
      - .ci/run timed on a clean clone
-     - partly: .ci/run on a clean clone took 14.9 minutes on 8 cores, bound by convert at tt (11.2 minutes); the model and the flow are not built yet (design notes, timed benches)
+     - yes, .ci/run on a clean clone of 450bfe7 took 18.6 minutes on 8 cores, bound by convert at ss_cold (11.8 minutes); the model bench takes 2.7 minutes a corner and the flow 3.1 minutes (design notes, timed benches)
    * - P5
      - The latch's noise has no ngspice measurement.
      - low
      - The model adds it as a stated hand estimate.
-     - the SNDR rows' wording
-     - no, the model is not built (listed in signoff/pending)
+     - the SNDR rows' wording, the model's parameter sigma_latch, the model bench's printed latch_noise_estimate_uv
+     - yes, 80 uV at every corner, stated as a hand estimate in the model, the bench, the README and the datasheet

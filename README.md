@@ -5,7 +5,9 @@ channels of a sensor-interface chip. It samples on the bottom plates of a binary
 through bootstrapped switches, and resolves each bit with a comparator whose preamplifier is designed
 from its input-referred noise. A range pin selects 0.8 Vpp (the whole array samples) or 1.6 Vpp (half
 of it samples), with 0.78 mV per LSB at the top plates in both. The SAR logic is synthesisable
-SystemVerilog, co-simulated with the analog blocks in ngspice through d_cosim.
+SystemVerilog, co-simulated with the analog blocks in ngspice through d_cosim, and goes through the
+stock OpenROAD flow on sky130hd. A real-number SystemVerilog model, whose parameters are simulated at
+each corner, gives the SNDR. The datasheet is doc/datasheet.md.
 
 ```
 VINP --[bootgate H, L]--> input legs --+                          +--> comparator --> sar_logic --> DOUT[9:0], DONE
@@ -22,13 +24,16 @@ The comparator (preamp, its 40 fF capacitors, latch and clock buffer) is drawn i
 layout/comparator.tcl and passes DRC and LVS in `signoff run signoff/comparator.toml`. Every bench
 that holds the comparator simulates its extracted netlist (capacitance only); every other block is
 simulated from its schematic. The source column says which. Each figure below comes from the bench
-named beside it, run by `.ci/run` on a clean clone of commit c10c1ee (whose circuits and decks are
-unchanged since) at every locked corner (tt, ss_cold, ff_hot), and the worst corner is given. The
+named beside it, run by `.ci/run` on a clean clone of commit 450bfe7 at every locked corner (tt,
+ss_cold, ff_hot), and the worst corner is given. Both configurations read SIGNOFF PASS there. The
 layout is drawn in doc/comparator_layout.png.
 
 | figure | limit | result | worst at | source | run |
 |---|---|---|---|---|---|
-| sampler SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 118.4 dB | ff_hot | schematic (no comparator) | sampler, `signoff run signoff/mosnib.toml` |
+| SNDR, 0.8 Vpp, 240 kHz at -0.5 dBFS | at least 55 dB | 58.97 dB (59.30 at tt) | ff_hot | model, preamp .noise (extracted) plus an 80 uV hand estimate for the latch | model, same run |
+| SNDR, 1.6 Vpp, stretch (0.8 Vpp stretch too) | at least 58 dB | 59.04 dB (0.8 Vpp: 58.97 dB) | ff_hot | model, as above | model, same run |
+| model against transistors, 16 DC points | at most 1 LSB | 1 LSB | every corner | model (noise off) and extracted comparator, schematic rest | convert, same run |
+| sampler SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 118.4 dB | ff_hot | schematic (no comparator) | sampler, same run |
 | sampler SFDR, 0.8 Vpp, 242 kHz (own row) | at least 68 dB | 119.0 dB | ff_hot | schematic (no comparator) | sampler_narrow, same run |
 | comparator noise, input-referred (.noise estimate) | at most 250 uV rms | 167.4 uV rms (146.6 at tt) | ff_hot | extracted | cmp_noise, same run |
 | comparator noise, stretch | at most 150 uV rms | 123.7 to 167.4 uV rms, missed at ff_hot | ff_hot | extracted | cmp_noise, same run |
@@ -49,24 +54,33 @@ layout is drawn in doc/comparator_layout.png.
 | preamp Vds - Vdsat, at Vcmi 0.85 and 0.95 V (own row) | at least 50 mV | 99 mV | ss_cold, 0.85 V | schematic (preamp alone) | preamp_op, same run |
 | preamp DC gain (own row) | at least 6 | 10.4 | ss_cold, 0.85 V | schematic (preamp alone) | preamp_op, same run |
 | logic outputs unknown after reset | 0 | 0 | | RTL (Icarus) | logic_reset, same run |
+| failed checks of the logic bench around the model | 0 | 0 of 20961 | | RTL and model (Verilator) | logic_bench, same run |
+| logic setup slack at 8 MHz, 5 % derate, slow and fast corners | at least 0 | 34.59 ns | slow | routed logic (stock flow, sky130hd) | flow, same run |
+| logic hold slack, same | at least 0 | 0.284 ns | fast | routed logic | flow, same run |
+| detailed-route violations | 0 | 0 | | routed logic | flow, same run |
 | comparator DRC errors, LVS | 0, match | 0, match (39 devices, 9 ports) | | layout | `signoff run signoff/comparator.toml` |
 | reference power, VREFP and VREFN (negative: the pin sinks) | reported apart | -2.47 uW and -1.51 uW | tt | extracted comparator, schematic rest | power, same run |
+| planted faults (bootstrap capacitor, top-plate switch, bias start-up, RANGE at cycle 1; layout) | each caught | 4 of 4; 1 of 1 | | | same run |
 
-The DC points are placed so that every DOUT bit is 0 at one point of a range and 1 at another, each
-a fraction of an LSB above its code's transition, so the errors include quantization. The codes sit
-at or one code above the ideal ones (the comparator's offset on the extraction is about 0.1 mV).
-The noise figures are `.noise` estimates of the preamp with the latch as its load, as the
-specification defines them; ngspice has no periodic noise analysis. The sampler's SFDR is that of a
-noiseless transient, so it shows linearity, not margin in silicon.
+The SNDR figures are the model's: the real sar_logic drives model/mosnib_analog.sv under Verilator
+on 2048 conversions of a coherent sine, with the comparator's noise from the preamp's `.noise` run
+at that corner and the latch's as a stated hand estimate, and the sampler's gain and harmonics, the
+array's attenuation and the kT/C noise from block runs at that corner. The model agrees with the
+transistors within one code on the 16 DC points. The DC points are placed so that every DOUT bit is
+0 at one point of a range and 1 at another, each a fraction of an LSB above its code's transition,
+so the errors include quantization. The noise figures are `.noise` estimates of the preamp with the
+latch as its load, as the specification defines them; ngspice has no periodic noise analysis. The
+sampler's SFDR is that of a noiseless transient, so it shows linearity, not margin in silicon.
 
-Runs outside CI (design notes, "Corners and mismatch"): every block's shortest bench at the corner
-crossings, the converter at the crossings and with five fixed-seed mismatch samples, the sampler with
-the comparator attached at ideal codes, and a converter with two LSB drivers swapped.
+Runs outside CI (design notes): every block's shortest bench at the corner crossings, the converter
+at the crossings and with five fixed-seed mismatch samples, the sampler with the comparator attached
+at ideal codes, a converter with two LSB drivers swapped, and the model's DNL and INL with seeded
+capacitor mismatch (`make linearity`: at most 0.22 LSB DNL and 0.16 LSB INL over six seeds, against
+0.22 LSB rms of comparator noise).
 
-Not yet built, and listed in `signoff/pending`: the real-number model and its rows (SNDR, agreement
-with the transistors), the logic bench around the model, the logic's flow (slack and routing), the
-model's and the logic's planted faults, and the datasheet. The sampler run with the comparator is a
-listed miss (it reads 2.5 dB above the sampler bench rather than within 1 dB of it).
+Listed misses in `signoff/pending`: the sampler run with the comparator reads 2.5 dB above the
+sampler bench rather than within 1 dB of it, and the model's planted fault fails sndr_narrow at
+ss_cold only (33.97 dB), not 5 dB under the limit at every corner as the design review asked.
 
 ## Pins
 
@@ -88,22 +102,26 @@ Two commands, from the repository root:
 - `make convert` builds the logic and the comparator's layout, converts 8 DC points in each range
   at the typical corner on the extracted comparator, and prints the codes, the error of each after
   a gain and offset fit, the DONE count and the reference pins' currents (about 12 minutes).
-- `make test` builds the same and runs the project's tests (measurements on known signals, the
-  logic testbenches, the reset test, the hand e_n against `.noise`).
+- `make test` builds the same and the model, and runs the project's tests (measurements on known
+  signals, the logic testbenches, the model, the reset test, the hand e_n against `.noise`).
 
 `CORNER=ss_cold make convert` runs another corner. `.ci/run` builds everything, runs `make test`,
 then `signoff run` on each configuration in signoff/, and prints the open items in `signoff/pending`.
 `make layout-png` redraws doc/comparator_layout.png from the built GDS (with `$PYTHON_EXE`, which
 has the klayout module). The runs outside CI are `make crossings`, `make crossings-convert`,
-`make sampler-comparator` and `make mismatch`; they write under build/runs/.
+`make sampler-comparator`, `make mismatch` and `make linearity`; they write under build/runs/.
+`make flow` runs the stock flow on the logic (build/flow), and `make model-test` the model's
+testbench. `python3 tools/plot_datasheet.py` redraws the datasheet's curves from the run folders
+that it is given (it needs matplotlib, from requirements-plots.txt).
 
 ## Required tools
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF
   OPEN means that every failing item stands in `signoff/pending`.
-- ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog, Yosys, OpenSTA, Magic (it
-  runs the kit's device generators), and the sky130A PDK under `PDK_ROOT`. signoff's DRC and LVS
-  use KLayout, Magic and netgen.
+- ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog, Verilator 5.046, Yosys,
+  OpenSTA, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), Magic
+  (it runs the kit's device generators), and the sky130A PDK under `PDK_ROOT`. signoff's DRC and
+  LVS use KLayout, Magic and netgen.
 - Python 3.11 with the packages in requirements.txt.
 
 ## Layout of the repository
@@ -112,12 +130,14 @@ has the klayout module). The runs outside CI are `make crossings`, `make crossin
 |---|---|
 | cells/ | one subcircuit a file; cdac.sp is generated by tools/gen_cdac.py |
 | rtl/ | sar_logic and its d_cosim wrapper |
-| benches/ | ngspice decks and their post scripts, one per row of the specification |
+| model/ | the real-number model of the analog part |
+| flow/ | the stock OpenROAD flow's script, configuration and constraints for sar_logic |
+| benches/ | ngspice decks, their post scripts, and the command benches (model, convert, logic bench) |
 | mosnib_meas/ | measurements (spectrum, DC fit, noise, offset, conversions, hand e_n, held samples from residues) |
-| tests/ | pytest tests, logic testbenches, planted faults |
+| tests/ | pytest tests, logic and model testbenches, planted faults, test cases |
 | layout/ | comparator.tcl, the Magic script that draws the comparator |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | runs/ | the configuration of the runs outside CI |
-| mk/ | make rules for the logic, the layout and the runs outside CI |
-| tools/ | the DAC netlist generator, the logic power script, the layout plot |
-| doc/ | design review, design notes and the layout plot |
+| mk/ | make rules for the logic, the layout, the model, the flow and the runs outside CI |
+| tools/ | the DAC netlist generator, the logic power script, the linearity run, the plots |
+| doc/ | datasheet, design review, design notes and plots |
