@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/mosnib.toml
+export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 
 .PHONY: all build test convert signoff pending clean
