@@ -410,9 +410,10 @@ Model
 
 The model (model/mosnib_analog.sv) takes its parameters from block decks that the model and convert
 benches run at their own corner on the extracted comparator. The table holds them from ``.ci/run``
-on a clean clone of 450bfe7, with the model's figures on 2048 conversions of a 240 kHz sine at
--0.5 dBFS in each range (seed 1). The comparator's input-referred noise in the model is the
-preamp's ``.noise`` figure combined with an 80 uV hand estimate for the latch.
+on a clean clone of eaa3873 (the same figures as the run of 450bfe7), with the model's figures on
+2048 conversions of a 240 kHz sine at -0.5 dBFS in each range (seed 1). The comparator's
+input-referred noise in the model is the preamp's ``.noise`` figure combined with an 80 uV hand
+estimate for the latch.
 
 .. list-table::
    :header-rows: 1
@@ -455,10 +456,11 @@ an attenuation of 0.949 give 195 uV at the input, with kT/C's 34 uV and quantiza
 total of 300 uV against a 267 mV rms sine, 59.0 dB.
 
 Model against the transistors: convert runs the model with its noise off on the 16 DC points of the
-transistor transient. In the 450bfe7 run the model had no comparator offset and read one code under
-the transistors at two points at every corner (1 LSB, the limit). With the offset deck's trip point
-in the model (0.15 mV at tt), those points agree and one other reads one code above the
-transistors, so the figure stays 1 LSB (``signoff sim signoff/mosnib.toml convert --corner tt``).
+transistor transient. In the run of 450bfe7 the model had no comparator offset and read one code
+under the transistors at two points at every corner (1 LSB, the limit). In the run of eaa3873 the
+model takes the offset deck's trip point (0.15 mV at every corner), and reads one code above the
+transistors at one point at tt (0.8 Vpp, -222.0 mV) and at two at ss_cold and ff_hot, so the
+figure stays 1 LSB at every corner.
 
 Capacitor matching (``make linearity``): the kit gives cap_mim_m3_1 no mismatch, so the unit
 capacitor's sigma comes from a published coefficient for MIM capacitors, the IHP SG13G2 open-source
@@ -534,12 +536,13 @@ that the review asked for is not met and stands in signoff/pending as a listed m
 Timed benches
 -------------
 
-From ``.ci/run`` on a clean clone of 450bfe7 with an empty HOME on 8 cores: 18.6 minutes in all, of
-which ``signoff run signoff/mosnib.toml`` took 17.9 minutes (15.8 for the rows, 2.0 for the four
+From ``.ci/run`` on a clean clone of eaa3873 with an empty HOME on 8 cores: 19.0 minutes in all, of
+which ``signoff run signoff/mosnib.toml`` took 18.5 minutes (16.5 for the rows, 1.9 for the four
 faults) and the build, the tests (215 passed) and ``signoff run signoff/comparator.toml`` (DRC,
 LVS, extraction, decision_time_drawn and the layout fault) under a minute. Minutes are each run
 folder's time from its first file to its last. The critical path is convert at ss_cold, then the
-model's fault at three corners.
+model's fault at three corners. The run of 450bfe7 (before convert ran the offset deck) took 18.6
+minutes.
 
 .. list-table::
    :header-rows: 1
@@ -547,43 +550,40 @@ model's fault at three corners.
    * - bench
      - corner
      - minutes
-   * - convert (transient, two DC decks and the model)
+   * - convert (transient, two DC decks and the offset deck side by side, then the model)
      - tt / ss_cold / ff_hot
-     - 11.5 / 11.8 / 11.2
+     - 12.3 / 12.5 / 12.0
    * - sampler
      - tt / ss_cold / ff_hot
-     - 4.0 / 4.0 / 3.6
+     - 4.0 / 4.1 / 3.9
    * - power
      - tt
-     - 3.6
+     - 4.1
    * - sampler_narrow
      - tt / ss_cold / ff_hot
-     - 3.3 / 3.3 / 3.2
+     - 3.6 / 3.6 / 3.5
    * - flow (stock flow on one core, timing at two corners)
      - none
-     - 3.1
+     - 3.5
    * - model (five block decks side by side, then the model)
      - tt / ss_cold / ff_hot
-     - 2.8 / 2.7 / 2.7
+     - 3.2 / 3.1 / 3.1
    * - boot_stress
      - tt / ss_cold / ff_hot
-     - 1.0 / 1.0 / 1.0
+     - 1.1 / 1.2 / 1.1
    * - cmp_offset
      - tt, 30 mismatch samples
-     - 0.5 to 1.0 each
+     - 0.6 to 1.3 each
    * - logic_bench, logic_reset
      - none
-     - 0.2, under 0.1
+     - 0.5, under 0.1
    * - cmp_noise, cmp_delay (three common modes), preamp_op (two), startup, switch_ron
      - every corner
      - under 0.1 each
    * - faults bootgate_small_boost_cap (model at every corner), range_at_cycle_one (logic_bench),
        bias_no_startup, topsw_standard_pfet
      - every corner
-     - 2.0 in all
-
-Convert now also runs the offset deck beside its transient (about a minute, in parallel), which
-leaves its time unchanged.
+     - 1.9 in all
 
 Runs outside CI, on 8 cores beside other work: the short benches at the crossings took 9 minutes
 with two jobs, ``make crossings-convert`` about 12 minutes, ``make mismatch`` (six convert runs)

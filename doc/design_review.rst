@@ -203,7 +203,7 @@ flow and the CI budget.
      - The model's fault goes into a block that stays schematic (the bootstrap capacitor at a tenth
        of its size), shown first to drop sndr_narrow 5 dB under its limit at every corner.
      - signoff's fault run bootgate_small_boost_cap on sndr_narrow
-     - partly: the fault is caught (33.97 dB at ss_cold, .ci/run on a clean clone of 450bfe7), but the schematic run leaves 59.47 dB at tt and 58.99 dB at ff_hot, so the every-corner margin is not met; four more slips were tried and none distorts at ff_hot (design notes, Model); listed in signoff/pending
+     - partly: the fault is caught (33.97 dB at ss_cold, .ci/run on a clean clone of eaa3873), but the schematic run leaves 59.47 dB at tt and 58.99 dB at ff_hot, so the every-corner margin is not met; four more slips were tried and none distorts at ff_hot (design notes, Model); listed in signoff/pending
    * - P3
      - A command bench's own decks get no $ROOT and no link to the co-simulation image, and its
        netlist holds only the cells that it lists.
@@ -212,7 +212,7 @@ flow and the CI budget.
        filled in and link the image themselves, and fail unless the comparator in their netlist is
        the extraction.
      - convert and model at every corner; tests of the deck writer and of the extraction check
-     - yes, both ran at every corner in .ci/run on a clean clone of 450bfe7 on the extracted comparator (model_agreement 1 LSB, sndr_narrow 58.97 dB worst)
+     - yes, both ran at every corner in .ci/run on a clean clone of eaa3873 on the extracted comparator (model_agreement 1 LSB, sndr_narrow 58.97 dB worst)
    * - P4
      - Convert on the extraction, the model's sampler runs, the comparator's configuration and the
        faults came to about 38 minutes on the critical path.
@@ -220,7 +220,7 @@ flow and the CI budget.
      - Harmonic coefficients from a 16-sample tone, convert's model from DC runs only, the flow on
        one core, and a table of timed benches in the design notes.
      - .ci/run timed on a clean clone
-     - yes, .ci/run on a clean clone of 450bfe7 took 18.6 minutes on 8 cores, bound by convert at ss_cold (11.8 minutes); the model bench takes 2.7 minutes a corner and the flow 3.1 minutes (design notes, timed benches)
+     - yes, .ci/run on a clean clone of eaa3873 took 19.0 minutes on 8 cores, bound by convert at ss_cold (12.5 minutes); the model bench takes 3.2 minutes a corner and the flow 3.5 minutes (design notes, timed benches)
    * - P5
      - The latch's noise has no ngspice measurement.
      - low

@@ -24,7 +24,7 @@ The comparator (preamp, its 40 fF capacitors, latch and clock buffer) is drawn i
 layout/comparator.tcl and passes DRC and LVS in `signoff run signoff/comparator.toml`. Every bench
 that holds the comparator simulates its extracted netlist (capacitance only); every other block is
 simulated from its schematic. The source column says which. Each figure below comes from the bench
-named beside it, run by `.ci/run` on a clean clone of commit 450bfe7 at every locked corner (tt,
+named beside it, run by `.ci/run` on a clean clone of commit eaa3873 at every locked corner (tt,
 ss_cold, ff_hot), and the worst corner is given. Both configurations read SIGNOFF PASS there. The
 layout is drawn in doc/comparator_layout.png.
 
@@ -101,7 +101,8 @@ Two commands, from the repository root:
 
 - `make convert` builds the logic and the comparator's layout, converts 8 DC points in each range
   at the typical corner on the extracted comparator, and prints the codes, the error of each after
-  a gain and offset fit, the DONE count and the reference pins' currents (about 12 minutes).
+  a gain and offset fit, the DONE count, the reference pins' currents and the model's codes on the
+  same points (about 13 minutes).
 - `make test` builds the same and the model, and runs the project's tests (measurements on known
   signals, the logic testbenches, the model, the reset test, the hand e_n against `.noise`).
 

@@ -78,7 +78,7 @@ sampling instant is the rising edge that starts cycle 4.
 
 Minimum, typical (tt) and maximum over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The run of every
-figure is `.ci/run` on a clean clone of commit 450bfe7.
+figure is `.ci/run` on a clean clone of commit eaa3873.
 
 | characteristic | limit | min | typ | max | source |
 |---|---|---|---|---|---|
