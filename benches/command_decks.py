@@ -10,11 +10,13 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM_IMAGE = "build/logic/sar_cosim.vvp"
 COSIM_LINK = "sar_cosim.vvp"
+MODEL = ROOT / "build/model/obj/Vtb_mosnib"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
@@ -151,6 +153,22 @@ def run_ngspice(deck, run, timeout_minutes=40):
         if lowered.startswith("error") or "fatal" in lowered:
             raise DeckError(f"{deck.name}: {line.strip()} (see {log})")
     return text
+
+
+def run_side_by_side(benches, run, header, netlist, main=None):
+    """Write each bench deck in its own folder (main's in the run folder) and run them together.
+
+    Returns the logs and the folders, both by name.
+    """
+    folders = {}
+    for name, bench in benches.items():
+        folder = run if name == main else run / name
+        folder.mkdir(exist_ok=True)
+        folders[name] = (write_deck(bench, folder, header, netlist), folder)
+    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        jobs = {name: pool.submit(run_ngspice, deck, folder) for name, (deck, folder) in folders.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+    return logs, {name: folder for name, (_, folder) in folders.items()}
 
 
 def printed(text, name):

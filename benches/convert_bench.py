@@ -7,7 +7,6 @@ this corner and on this run's netlist.
 
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,28 +14,18 @@ from benches import command_decks as decks
 from benches import cmp_offset_post, convert_post
 from mosnib_meas import blockfit
 
-MODEL = decks.ROOT / "build/model/obj/Vtb_mosnib"
+MODEL = decks.MODEL
 NAMES = {0: "narrow", 1: "wide"}
 REFERENCE_FIGURES = ("vrefp_sink_reset_ua", "vrefp_sink_conv_ua", "vrefn_sink_reset_ua", "vrefn_sink_conv_ua")
 
 
-def simulate(run, header, netlist):
-    """The converter transient beside the two DC block decks, each in its own folder."""
-    benches = {
-        "convert": "benches/convert.sp",
-        "dc_narrow": "benches/model_dc_narrow.sp",
-        "dc_wide": "benches/model_dc_wide.sp",
-        "cmp_offset": "benches/cmp_offset.sp",
-    }
-    folders = {}
-    for name, bench in benches.items():
-        folder = run if name == "convert" else run / name
-        folder.mkdir(exist_ok=True)
-        folders[name] = (decks.write_deck(bench, folder, header, netlist), folder)
-    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        jobs = {name: pool.submit(decks.run_ngspice, deck, folder) for name, (deck, folder) in folders.items()}
-        logs = {name: job.result() for name, job in jobs.items()}
-    return logs, {name: folder for name, (_, folder) in folders.items()}
+# The converter transient beside the block decks that give the model its parameters
+BENCHES = {
+    "convert": "benches/convert.sp",
+    "dc_narrow": "benches/model_dc_narrow.sp",
+    "dc_wide": "benches/model_dc_wide.sp",
+    "cmp_offset": "benches/cmp_offset.sp",
+}
 
 
 def dc_model_parameters(folders):
@@ -105,7 +94,7 @@ def main():
     try:
         header, netlist, run = decks.environment()
         decks.require_extracted_comparator(netlist)
-        logs, folders = simulate(run, header, netlist)
+        logs, folders = decks.run_side_by_side(BENCHES, run, header, netlist, main="convert")
         for name in REFERENCE_FIGURES:
             print(f"{name} = {decks.printed(logs['convert'], name):.4f}")
         os.environ["SIGNOFF_DIR"] = str(run)

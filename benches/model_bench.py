@@ -2,14 +2,12 @@
 
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from benches import command_decks as decks
+from benches.cmp_noise_post import input_referred_noise
 from mosnib_meas import blockfit
-from mosnib_meas.ngspice_io import read_wrdata
-from mosnib_meas.noise import input_referred_rms
 
-MODEL = decks.ROOT / "build/model/obj/Vtb_mosnib"
+MODEL = decks.MODEL
 CYCLES = 983
 SEED = 1
 
@@ -27,29 +25,6 @@ BLOCKS = {
 }
 
 
-def simulate_blocks(run, header, netlist):
-    """Write each block deck in its own folder and run them side by side."""
-    folders = {}
-    for name, bench in BLOCKS.items():
-        folder = run / name
-        folder.mkdir(exist_ok=True)
-        folders[name] = (decks.write_deck(bench, folder, header, netlist), folder)
-    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        jobs = {name: pool.submit(decks.run_ngspice, deck, folder) for name, (deck, folder) in folders.items()}
-        for job in jobs.values():
-            job.result()
-    return {name: folder for name, (_, folder) in folders.items()}
-
-
-def preamp_noise(folder):
-    """Input-referred preamp noise from the cmp_noise deck, as its own post reads it."""
-    freq, gain = read_wrdata(folder / "gain.txt", columns=2)
-    freq_noise, total = read_wrdata(folder / "noise.txt", columns=2)
-    if freq.shape != freq_noise.shape or freq_noise[0] > 1.001e3 or freq_noise[-1] < 0.999e10:
-        raise decks.DeckError("cmp_noise: the noise sweep must span 1 kHz to 10 GHz on the ac points")
-    return input_referred_rms(freq_noise, total, gain[0])
-
-
 def model_parameters(folders):
     """The model's parameters from this corner's block runs.
 
@@ -59,7 +34,7 @@ def model_parameters(folders):
     their coefficients are scaled to the DC gain, which keeps each harmonic's
     ratio to the fundamental.
     """
-    parameters = {"sigma_preamp": preamp_noise(folders["cmp_noise"]), "sigma_latch": SIGMA_LATCH}
+    parameters = {"sigma_preamp": input_referred_noise(folders["cmp_noise"])[0], "sigma_latch": SIGMA_LATCH}
     alphas = []
     for wide, name in ((0, "narrow"), (1, "wide")):
         table = blockfit.read_dc_table(folders[f"dc_{name}"] / "dc.txt")
@@ -108,7 +83,7 @@ def main():
     try:
         header, netlist, run = decks.environment()
         decks.require_extracted_comparator(netlist)
-        folders = simulate_blocks(run, header, netlist)
+        _, folders = decks.run_side_by_side(BLOCKS, run, header, netlist)
         parameters = model_parameters(folders)
         figures = run_model(run, parameters)
     except (decks.DeckError, ValueError) as error:

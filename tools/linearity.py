@@ -16,9 +16,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.command_decks import MODEL  # noqa: E402
 from mosnib_meas.linearity import dnl_inl, transitions  # noqa: E402
 
-MODEL = ROOT / "build/model/obj/Vtb_mosnib"
 MATCHING_PCT_UM = 1.0  # one sigma, % um, of a single MIM capacitor
 UNIT_SIDE_UM = 2.0
 FULL_SCALE = {0: 0.8, 1: 1.6}
