@@ -133,7 +133,7 @@ def write_deck(bench, run, header, netlist, root=ROOT, replace=None):
     return deck
 
 
-def run_ngspice(deck, run, timeout_minutes=40):
+def run_ngspice(deck, run, timeout_minutes=50):
     """Run ngspice on one deck in the run folder; its log is NAME.log."""
     deck = Path(deck)
     log = run / (deck.stem + ".log")
@@ -155,17 +155,24 @@ def run_ngspice(deck, run, timeout_minutes=40):
     return text
 
 
+def cores():
+    """Cores that this process may run on, which on a shared machine can be fewer than it has."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def run_side_by_side(benches, run, header, netlist, main=None):
     """Write each bench deck in its own folder (main's in the run folder) and run them together.
 
-    Returns the logs and the folders, both by name.
+    No more decks run at once than the cores allow, and they start in the order
+    given, so the longest deck should come first. Returns the logs and the
+    folders, both by name.
     """
     folders = {}
     for name, bench in benches.items():
         folder = run if name == main else run / name
         folder.mkdir(exist_ok=True)
         folders[name] = (write_deck(bench, folder, header, netlist), folder)
-    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(folders), cores())) as pool:
         jobs = {name: pool.submit(run_ngspice, deck, folder) for name, (deck, folder) in folders.items()}
         logs = {name: job.result() for name, job in jobs.items()}
     return logs, {name: folder for name, (_, folder) in folders.items()}

@@ -5,7 +5,6 @@ from the DC decks, and the comparator's offset from the offset deck, all at
 this corner and on this run's netlist.
 """
 
-import os
 import subprocess
 
 import numpy as np
@@ -16,21 +15,23 @@ from mosnib_meas import blockfit
 
 MODEL = decks.MODEL
 NAMES = {0: "narrow", 1: "wide"}
-REFERENCE_FIGURES = ("vrefp_sink_reset_ua", "vrefp_sink_conv_ua", "vrefn_sink_reset_ua", "vrefn_sink_conv_ua")
+PINS = ("vrefp", "vrefn")
 
-
-# The converter transient beside the block decks that give the model its parameters
+# The converter's two transients, longest first, beside the block decks that give
+# the model its parameters
 BENCHES = {
-    "convert": "benches/convert.sp",
+    "convert_wide": "benches/convert_wide.sp",
+    "convert_narrow": "benches/convert_narrow.sp",
+    "cmp_offset": "benches/cmp_offset.sp",
     "dc_narrow": "benches/model_dc_narrow.sp",
     "dc_wide": "benches/model_dc_wide.sp",
-    "cmp_offset": "benches/cmp_offset.sp",
 }
 
 
 def dc_model_parameters(folders):
     """Sampler gain and offset of each range, and the attenuation, from the DC decks."""
-    parameters = {"noise": 0}
+    # the transistor decks run the kit's nominal capacitors
+    parameters = {"noise": 0, "cap_sigma": 0}
     alphas = []
     for wide, name in NAMES.items():
         table = blockfit.read_dc_table(folders[f"dc_{name}"] / "dc.txt")
@@ -51,16 +52,30 @@ def dc_model_parameters(folders):
     return parameters
 
 
+def reference_currents(logs):
+    """Reference pin currents: under reset from the wide deck, converting over both decks' windows."""
+    windows = [decks.printed(logs[name], "conv_window_us") for name in ("convert_wide", "convert_narrow")]
+    for pin in PINS:
+        reset = decks.printed(logs["convert_wide"], f"{pin}_sink_reset_ua")
+        converting = [decks.printed(logs[name], f"{pin}_sink_conv_ua") for name in ("convert_wide", "convert_narrow")]
+        print(f"{pin}_sink_reset_ua = {reset:.4f}")
+        print(f"{pin}_sink_conv_ua = {np.dot(converting, windows) / sum(windows):.4f}")
+
+
 def model_codes(run, points, parameters):
-    """Codes of the model (noise off) at the converter's own DC inputs."""
+    """Codes and top plates of the model (noise off) at the converter's own DC inputs.
+
+    Each point goes with the code that the transistors gave, so the model's top
+    plates are read with its drivers at that code.
+    """
     if not MODEL.is_file():
         raise decks.DeckError(f"{MODEL}: no such file, run make build")
     inputs = run / "model_points.txt"
     outputs = run / "model_codes.txt"
     with open(inputs, "w") as handle:
-        for wide, (vin, _) in points.items():
-            for value in vin:
-                handle.write(f"{wide} {value:.9g}\n")
+        for wide, (vin, transistor, _) in points.items():
+            for value, code in zip(vin, transistor):
+                handle.write(f"{wide} {value:.9g} {int(code)}\n")
     command = [str(MODEL), "+run=points", f"+points={inputs}", f"+codes={outputs}"]
     command += [f"+{name}={value:.9g}" for name, value in parameters.items()]
     with open(run / "model.log", "w") as handle:
@@ -70,40 +85,52 @@ def model_codes(run, points, parameters):
     codes = {}
     for number, line in enumerate(outputs.read_text().splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 3:
-            raise decks.DeckError(f"{outputs}:{number}: expected range, input and code")
-        codes[(int(fields[0]), round(float(fields[1]), 7))] = int(fields[2])
+        if len(fields) != 5:
+            raise decks.DeckError(f"{outputs}:{number}: expected range, input, code and two top plates")
+        # the model prints the P top plate less the N one, the residue here is N less P
+        codes[(int(fields[0]), round(float(fields[1]), 7))] = (int(fields[2]), -float(fields[3]))
     return codes
 
 
-def compare(points, codes):
+def compare(points, codes, trip, vos):
+    """Largest code difference (LSB) and residue difference at the same code (volts).
+
+    Each residue is taken as its own comparator sees it: the transistors' top
+    plates less the trip point of the offset deck, the model's plus the offset
+    that it was given, so a sign slip in the offset's path shows as twice the offset.
+    """
     worst = 0
-    for wide, (vin, transistor) in points.items():
-        for value, code in zip(vin, transistor):
+    worst_residue = 0.0
+    for wide, (vin, transistor, residues) in points.items():
+        for value, code, residue in zip(vin, transistor, residues):
             key = (wide, round(float(f"{value:.9g}"), 7))
             if key not in codes:
                 raise decks.DeckError(f"the model gave no code for {NAMES[wide]} {value * 1e3:+.2f} mV")
-            difference = codes[key] - int(code)
+            model_code, model_residue = codes[key]
+            difference = model_code - int(code)
             worst = max(worst, abs(difference))
+            worst_residue = max(worst_residue, abs((residue - trip) - (model_residue + vos)))
             print(f"model {NAMES[wide]:6s} {value * 1e3:+8.1f} mV  transistors {int(code):4d}  "
-                  f"model {codes[key]:4d}  difference {difference:+d}")
-    return worst
+                  f"model {model_code:4d}  difference {difference:+d}  "
+                  f"residue {residue * 1e3:+7.3f} mV  model {model_residue * 1e3:+7.3f} mV")
+    return worst, worst_residue
 
 
 def main():
     try:
         header, netlist, run = decks.environment()
         decks.require_extracted_comparator(netlist)
-        logs, folders = decks.run_side_by_side(BENCHES, run, header, netlist, main="convert")
-        for name in REFERENCE_FIGURES:
-            print(f"{name} = {decks.printed(logs['convert'], name):.4f}")
-        os.environ["SIGNOFF_DIR"] = str(run)
-        points = convert_post.main()
+        logs, folders = decks.run_side_by_side(BENCHES, run, header, netlist)
+        reference_currents(logs)
+        points = convert_post.main(folders["convert_wide"], folders["convert_narrow"])
         parameters = dc_model_parameters(folders)
-        worst = compare(points, model_codes(run, points, parameters))
+        trip = cmp_offset_post.trip_point_v(folders["cmp_offset"])
+        codes = model_codes(run, points, parameters)
+        worst, worst_residue = compare(points, codes, trip, parameters["vos"])
     except (decks.DeckError, ValueError) as error:
         decks.fail(str(error))
     print(f"model_error_lsb = {worst}")
+    print(f"residue_error_mv = {worst_residue * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
-"""The model bench: block simulations at this corner, then the model on a sine in each range."""
-
+import re
 import subprocess
 import sys
 
@@ -10,19 +9,45 @@ from mosnib_meas import blockfit
 MODEL = decks.MODEL
 CYCLES = 983
 SEED = 1
+UNITS = 1024                           # per side, the dummy included
 
-# The latch's input-referred noise has no ngspice measurement (ngspice has no
-# periodic noise analysis), so the model adds it as a hand estimate: about 80 uV
-# at the comparator's input once divided by the preamp's gain, at every corner.
-SIGMA_LATCH = 80e-6
+# The latch's own noise at its inputs, a hand figure from its input pair's gm and
+# integration window at tt (design notes, Model). ngspice has no periodic noise
+# analysis, so it is not simulated, and the model refers it through this run's
+# preamp gain.
+LATCH_NOISE = 0.69e-3
 
 BLOCKS = {
-    "cmp_noise": "benches/cmp_noise.sp",
-    "dc_narrow": "benches/model_dc_narrow.sp",
-    "dc_wide": "benches/model_dc_wide.sp",
     "tone_narrow": "benches/model_tone_narrow.sp",
     "tone_wide": "benches/model_tone_wide.sp",
+    "dc_narrow": "benches/model_dc_narrow.sp",
+    "dc_wide": "benches/model_dc_wide.sp",
+    "cmp_noise": "benches/cmp_noise.sp",
+    "array": "benches/model_ctot.sp",
 }
+TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def header_temperature(header):
+    """The run's temperature in degrees C, from its one .temp line."""
+    values = TEMPERATURE.findall(header.read_text())
+    if len(values) != 1:
+        raise decks.DeckError(f"{header}: {len(values)} .temp lines, expected one")
+    return float(values[0])
+
+
+def corner_parameters(logs, header):
+    """Temperature, array and comparator figures of this corner that the model takes."""
+    ctot = decks.printed(logs["array"], "ctot_pf") * 1e-12
+    gain = decks.printed(logs["cmp_noise"], "gain_dc")
+    if ctot <= 0 or gain <= 0:
+        raise decks.DeckError(f"array capacitance {ctot} F and preamp gain {gain} must be positive")
+    return gain, {
+        "temp_c": header_temperature(header),
+        "unit_cap": ctot / UNITS,
+        "cap_sigma": decks.printed(logs["array"], "unit_sigma"),
+        "sigma_latch": LATCH_NOISE / gain,
+    }
 
 
 def model_parameters(folders):
@@ -34,7 +59,7 @@ def model_parameters(folders):
     their coefficients are scaled to the DC gain, which keeps each harmonic's
     ratio to the fundamental.
     """
-    parameters = {"sigma_preamp": input_referred_noise(folders["cmp_noise"])[0], "sigma_latch": SIGMA_LATCH}
+    parameters = {"sigma_preamp": input_referred_noise(folders["cmp_noise"])[0]}
     alphas = []
     for wide, name in ((0, "narrow"), (1, "wide")):
         table = blockfit.read_dc_table(folders[f"dc_{name}"] / "dc.txt")
@@ -83,14 +108,20 @@ def main():
     try:
         header, netlist, run = decks.environment()
         decks.require_extracted_comparator(netlist)
-        _, folders = decks.run_side_by_side(BLOCKS, run, header, netlist)
-        parameters = model_parameters(folders)
+        logs, folders = decks.run_side_by_side(BLOCKS, run, header, netlist)
+        gain, corner = corner_parameters(logs, header)
+        parameters = {**model_parameters(folders), **corner}
         figures = run_model(run, parameters)
     except (decks.DeckError, ValueError) as error:
         decks.fail(str(error))
 
+    print(f"temperature_c = {parameters['temp_c']:g}")
+    print(f"ctot_pf = {parameters['unit_cap'] * UNITS * 1e12:.4f}")
+    print(f"unit_sigma_pct = {parameters['cap_sigma'] * 100:.4f}")
     print(f"preamp_noise_uv = {parameters['sigma_preamp'] * 1e6:.2f}")
-    print(f"latch_noise_estimate_uv = {SIGMA_LATCH * 1e6:.1f}")
+    print(f"preamp_gain = {gain:.4f}")
+    print(f"latch_noise_uv = {LATCH_NOISE * 1e6:.0f}")
+    print(f"latch_noise_referred_uv = {parameters['sigma_latch'] * 1e6:.2f}")
     print(f"alpha = {parameters['alpha']:.5f}")
     for name in ("narrow", "wide"):
         print(f"sampler_gain_{name} = {parameters['gain_' + name]:.5f}")

@@ -5,11 +5,9 @@
 * form, with gm1 = 0.5 mS and R = 20 kOhm. The kit's channel noise (BSIM4,
 * tnoimod = 1) is about 1.65 x 4kT gm1 for this pair, 2.5 times the long-channel
 * 2/3, so the thermal part is that much higher. The 40 fF capacitors set the
-* output pole. With the latch input and the drawn wiring, C_L is 71 fF at tt on the
-* extraction (51 fF on the schematic). cmp_noise on the extraction at tt reads
-* 146.6 uV rms, of which 15.9 % of the power is flicker (58 uV) and the rest
-* thermal (134 uV); ss_cold reads 123.7 uV and ff_hot 167.4 uV. The pair's 28/0.5 um
-* area holds the flicker there.
+* output pole together with the latch input and the drawn wiring. The pair's
+* 28/0.5 um area holds the flicker share of the noise power under about a fifth.
+* The measured budget at each corner is in the design notes.
 
 * INPUT PAIR
 xm1a da inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ gm1 0.56 mS at 30 uA, W L set the flicker

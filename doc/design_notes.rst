@@ -23,9 +23,10 @@ Comparator and bias
   Vcmi = 0.85 V. The resistor above VREFP grew to 78 kOhm, which gives 99 mV. The core resistor also
   grew, to bring the tail from 77 uA to 58 uA at typical.
 - **Thermal noise above the plan.** The kit's nfet_01v8 channel-noise model (tnoimod = 1) gives the
-  pair about 2.4 times 8kT/(3 gm1) in power, so ``.noise`` reads about 170 uV at typical against
-  the plan's 145 uV. The limit of 250 uV holds at every corner. The stretch of 150 uV and the hand
-  e_n check at 100 MHz are missed for the same reason and are listed as open.
+  pair about 1.65 x 4kT gm1, 2.5 times the long-channel 8kT/(3 gm1), in power, so the preamp's
+  ``.noise`` figure lies above the plan's 145 uV on the schematic. The figures at each corner are in
+  the comparison of schematic and extraction below. The 250 uV limit holds at every corner, and the
+  150 uV stretch is missed at ff_hot only, which signoff reports as a missed goal.
 - **Start-up seen on one ramp only.** With the start-up device removed, the startup bench read 1 on
   the 10 ms ramp at every corner and on the 1 us ramp at tt and ff_hot: in simulation, leakage lifts
   the core out of zero current within the slow ramp. Only the 1 us ramp at ss_cold showed the dead
@@ -123,11 +124,124 @@ Comparator layout
 - **DRC.** Via enclosures (via.5a, via2.4a), capacitor to metal 3 spacing (capm.11) and the metal 3
   and 4 minimum areas needed larger via pads, wider spacing of the two capacitors with no metal 3
   between them, and minimum spine lengths.
-- **Dummy fingers.** A dummy that shared the pair's drain diffusion stayed in the extracted
-  netlist as an extra device and failed LVS, so the end dummies of each pair row sit on their own
-  diffusion with every terminal on vss. The 40 fF capacitors sit over the resistor array rather
-  than over transistors. The supply routes to the resistors and capacitors are not mirrored, and
-  da and db carry 16.05 and 14.71 fF of wiring.
+- **Point-symmetric wiring.** The first drawing was point-symmetric in places, which left da and db
+  1.35 fF apart and inp and inn 4 % apart, and put metal 2 over 36 % of the po load against 16 % of
+  pn. Every pair now has spines mirrored about the axis over the same height, and each track either
+  has its partner at the same height or spans the axis symmetrically. The inp and inn labels sit at
+  one height. The load ends leave on metal 2 to metal 3 risers beyond the array's ends, so no
+  metal 2 lies over either load. The right capacitor is drawn mirrored, and both bottom plates reach
+  vss through one metal 4 strip below the array.
+- **Dummy fingers.** A dummy that shared the pair's drain diffusion with its terminals on vss stayed
+  in the extraction as an extra device and failed LVS. Each input-pair row is one six-finger device
+  on the 0.79 um poly pitch, D A B B A D over D B A A B D, and each dummy has its gate and outer
+  diffusion on the drain beside it, so LVS drops it as a shorted device. This costs capacitance on
+  da and db, and the preamp's output corner falls from 113.8 to 107.9 MHz at tt.
+- **Pair capacitance.** ``python3 -m mosnib_meas.pair_caps`` sums the extracted wiring of each pair
+  from ``signoff extract``; a capacitor between the two nets of a pair counts on both. Before is the
+  layout of eaa3873, after is this one.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - pair
+       - before A / B, fF
+       - difference
+       - after A / B, fF
+       - difference
+     * - inp / inn
+       - 9.04 / 8.68
+       - 0.36 fF, 4.12 %
+       - 14.39 / 14.41
+       - -0.02 fF, -0.15 %
+     * - da / db
+       - 16.05 / 14.71
+       - 1.35 fF, 8.76 %
+       - 19.93 / 19.93
+       - -0.00 fF, -0.01 %
+     * - po / pn
+       - 17.24 / 17.30
+       - -0.06 fF, -0.35 %
+       - 18.54 / 18.37
+       - 0.17 fF, 0.89 %
+     * - xa / xb
+       - 8.64 / 8.37
+       - 0.27 fF, 3.17 %
+       - 9.01 / 8.99
+       - 0.01 fF, 0.16 %
+     * - lp / ln
+       - 11.77 / 12.08
+       - -0.32 fF, -2.67 %
+       - 12.61 / 12.63
+       - -0.01 fF, -0.11 %
+     * - rp / rn
+       - 12.16 / 12.43
+       - -0.27 fF, -2.17 %
+       - 12.86 / 12.87
+       - -0.00 fF, -0.03 %
+     * - outp / outn
+       - 12.97 / 12.62
+       - 0.35 fF, 2.73 %
+       - 14.00 / 14.02
+       - -0.01 fF, -0.10 %
+
+  The wiring grew from 247.7 to 284.5 fF in all and the cell from 3962 to 4127 um^2.
+- **Imbalance left on po and pn.** The 0.9 % on po and pn comes from the latch's ABBA order, where
+  po takes the outer fingers beside the vss dummies and the clock device: with A and B exchanged in
+  the latch's input row both this imbalance and the trip point change sign. cmp_delay at tt decides
+  both polarities down to 0.1 mV, and the trip point after an opposite decision lies between
+  -0.1 and -0.05 mV, against -0.2 to -0.1 mV before (runs at 0.2, 0.1, 0.05 and 0.02 mV of
+  overdrive, outside CI).
+
+The comparator's figures before and after the mirror wiring, on the extraction (``signoff sim``
+of each bench on a tree of each layout; cmp_delay in the comparator's configuration, the others in
+mosnib.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - before
+     - after
+   * - decision time, +0.4 mV after -50 mV / -0.4 mV after +50 mV, ns
+     - tt
+     - 1.231 / 1.303
+     - 1.293 / 1.317
+   * - same
+     - ss_cold
+     - 1.805 / 2.035
+     - 1.933 / 2.008
+   * - same
+     - ff_hot
+     - 0.960 / 1.002
+     - 1.001 / 1.017
+   * - decision time at Vcmi 0.85 / 0.95 V (mosnib.toml), ns
+     - tt
+     - 1.301 / 1.305
+     - 1.317 / 1.317
+   * - input-referred noise, uV rms
+     - tt
+     - 146.62
+     - 143.51
+   * - flicker share of the noise power
+     - tt
+     - 0.159
+     - 0.164
+   * - preamp output load C_L, fF
+     - tt
+     - 70.7
+     - 74.5
+   * - preamp output corner, MHz
+     - tt
+     - 113.8
+     - 107.9
+   * - offset sigma (mean) of 30 mismatch samples, mV
+     - tt
+     - 2.344 (+0.209)
+     - 2.290 (-0.101)
+
+The offset samples of the two layouts cannot be paired, because the extraction splits the fingers
+differently and each draw lands on a different device.
 
 Noise measurement
 -----------------
@@ -188,7 +302,7 @@ Model and logic flow
 - **Model one code off the transistors.** With no comparator offset the model read one code
   under the transistors at two points (1.6 Vpp at -251.7 mV and 0.8 Vpp at -32.1 mV) at every
   corner, both points lying about 0.1 LSB above a transition, so model_error_lsb read 1 LSB, at its
-  limit. The extracted comparator trips at -0.15 mV at tt, which keeps bits that an ideal
+  limit. The extracted comparator of eaa3873 trips at -0.15 mV at tt, which keeps bits that an ideal
   comparator drops, so convert now runs the offset deck at its corner and gives the model that
   offset. Those two points then agree, but the model reads one code above the transistors at
   0.8 Vpp and -222.0 mV, where the transistors read 0.42 LSB low. The transistors' own errors after
@@ -410,90 +524,76 @@ Model
 
 The model (model/mosnib_analog.sv) takes its parameters from block decks that the model and convert
 benches run at their own corner on the extracted comparator. The table holds them from ``.ci/run``
-on a clean clone of eaa3873 (the same figures as the run of 450bfe7), with the model's figures on
-2048 conversions of a 240 kHz sine at -0.5 dBFS in each range (seed 1). The comparator's
-input-referred noise in the model is the preamp's ``.noise`` figure combined with an 80 uV hand
-estimate for the latch.
+on a clean clone of «COMMIT», with the model's figures on 2048 conversions of a 240 kHz sine at
+-0.5 dBFS in each range (seed 1, which also draws the capacitor mismatch).
 
-.. list-table::
-   :header-rows: 1
+«MODEL_TABLE»
 
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - preamp noise (cmp_noise deck), uV rms
-     - 146.62
-     - 123.68
-     - 167.35
-   * - attenuation Ctot / (Ctot + Cpar)
-     - 0.95874
-     - 0.96568
-     - 0.94922
-   * - sampler gain, 0.8 Vpp / 1.6 Vpp
-     - 0.99990 / 0.99991
-     - 0.99993 / 0.99993
-     - 0.99987 / 0.99989
-   * - sampler c3, 0.8 Vpp / 1.6 Vpp, 1/V^2
-     - -2.68e-5 / -4.97e-6
-     - -2.59e-5 / -6.77e-6
-     - -2.71e-5 / -5.83e-6
-   * - SNDR, 0.8 Vpp / 1.6 Vpp, dB
-     - 59.30 / 59.55
-     - 59.86 / 59.94
-     - 58.97 / 59.04
-   * - SFDR, 0.8 Vpp / 1.6 Vpp, dB
-     - 80.09 / 79.85
-     - 80.37 / 79.97
-     - 78.90 / 80.68
-   * - ENOB, 0.8 Vpp / 1.6 Vpp
-     - 9.56 / 9.60
-     - 9.65 / 9.67
-     - 9.50 / 9.51
+- **kT/C and the array.** The model bench reads the temperature from the run's header and the
+  array's capacitance from a short deck at the corner (benches/model_ctot.sp), which steps every
+  bottom plate and integrates the charge through the held top plates, so it measures the array
+  alone. kT/C is then 2kT alpha / Ctot on the top plates. The unit capacitor in the model is
+  Ctot / 1024.
+- **Latch noise.** When the latch clock rises, the tail pulls the common source down in about
+  20 ps, and the input pair (4/0.15 um, two fingers a side) discharges the internal nodes and the
+  StrongARM outputs. It integrates the input difference until the outputs have fallen by the PMOS
+  threshold (0.66 V at tt), when the cross-coupled PMOS pair turns on and regeneration takes over.
+  In a tt transient of the comparator schematic with zero input and the preamp at its 1.22 V output
+  common mode, this window lasts 62 ps from the midpoint of the latch's internal clock. The pair is
+  saturated for the first 47 ps with gm near 1.5 mS, and the integral of gm over the window is
+  53.4 fC/V. The signal charge is Vin times that integral, and the variance of each device's noise
+  charge is 4kT gamma times it, so the input-referred variance is 4kT gamma over the integral. A
+  ``.noise`` run of one input device at the latch's bias (Vgs 1.02 V, Vds 0.8 V, Vsb 0.2 V, gm
+  1.53 mS) gives gamma = 1.24 at its white floor. The thermal part is then 620 uV rms. The same
+  run's excess over the floor, weighted by the window's sinc squared (35 ps) and integrated from
+  1 kHz, adds 314 uV, so the latch's own noise is 0.69 mV rms at its inputs. The cross-coupled
+  pairs and the reset devices are left out, because their noise enters after the window's gain.
+  The figure is derived at tt and is not rescaled with temperature. The model bench divides it by
+  the preamp's DC gain from the same run's cmp_noise deck, and the result is still a hand estimate,
+  as the SNDR rows say.
+- **Model against the transistors.** convert runs the model with its noise off and nominal
+  capacitors on the 16 DC points of the transistor decks. The model takes the trip point of the
+  offset deck at the corner: the extracted comparator keeps a bit when inp - inn exceeds its trip
+  point, and the model adds vos = -trip to the same difference. The code row allows one code,
+  because a point within about half an LSB of a transition can differ by one. The residue row
+  compares the top plates after the last decision, N less P, with the model's at the transistors'
+  code, each less its own trip point. «RESIDUE_LINE»
+- **Slips that the rows must see** (``make model-slips`` on convert's run at tt of «COMMIT»).
+  With the attenuation set to 0.5, or the offset's sign flipped, the code row still reads 1 LSB,
+  as the review found, and the residue row reads «SLIPS», above its 0.1 mV limit.
+- **Capacitor matching.** The kit's cap_mim_m3_1 draws each instance with a relative sigma of
+  sw_mm_cmim / sqrt(wc lc), where wc and lc are the drawn sides plus the edge growth
+  sw_cap_mim_dw. With sw_mm_cmim = 4.7e-3 um and 0.15 um of growth, the 2 um unit has 0.2186 % at
+  tt, 0.2094 % at ss_cold (capacitors high) and 0.2287 % at ff_hot (low). The model's default and
+  ``make linearity`` read the nominal value from the kit, and the model bench takes the corner's
+  value from its array deck. In the kit this term is active only in mismatch samples: a plain
+  corner run holds every unit at nominal, and every fixed-seed mismatch sample of a bench that holds
+  cdac varies its units. ``make linearity`` (six seeds a range, ramp step 1/32 LSB, noise off):
 
-The SNDR agrees with the plan's sum. At ff_hot the comparator's 167.4 uV and the latch's 80 uV over
-an attenuation of 0.949 give 195 uV at the input, with kT/C's 34 uV and quantization's 225 uV a
-total of 300 uV against a 267 mV rms sine, 59.0 dB.
+  .. list-table::
+     :header-rows: 1
 
-Model against the transistors: convert runs the model with its noise off on the 16 DC points of the
-transistor transient. In the run of 450bfe7 the model had no comparator offset and read one code
-under the transistors at two points at every corner (1 LSB, the limit). In the run of eaa3873 the
-model takes the offset deck's trip point (0.15 mV at every corner), and reads one code above the
-transistors at one point at tt (0.8 Vpp, -222.0 mV) and at two at ss_cold and ff_hot, so the
-figure stays 1 LSB at every corner.
+     * - range
+       - worst max abs DNL, LSB
+       - worst max abs INL, LSB
+       - worst DNL rms, LSB
+     * - 0.8 Vpp
+       - 0.094
+       - 0.062
+       - 0.015
+     * - 1.6 Vpp
+       - 0.125
+       - 0.066
+       - 0.014
 
-Capacitor matching (``make linearity``): the kit gives cap_mim_m3_1 no mismatch, so the unit
-capacitor's sigma comes from a published coefficient for MIM capacitors, the IHP SG13G2 open-source
-PDK's ngspice capacitor models with mismatch (subcircuit cap_cmim), which give one sigma of 1 % over
-the square root of the area in um^2. Our 2 um by 2 um unit then has 0.5 %, more than twice the
-plan's 0.22 %. Six seeds in each range, a noise-free ramp in steps of 1/32 LSB:
+  The figures are quantized to the ramp's 1/32 LSB, and they lie far below the comparator's noise
+  at the input (about 0.2 LSB rms).
 
-.. list-table::
-   :header-rows: 1
-
-   * - range
-     - worst max abs DNL, LSB
-     - worst max abs INL, LSB
-     - worst DNL rms, LSB
-   * - 0.8 Vpp
-     - 0.219
-     - 0.156
-     - 0.018
-   * - 1.6 Vpp
-     - 0.219
-     - 0.145
-     - 0.019
-
-The largest DNL sits at the MSB transition. The comparator's noise at the input is about 174 uV
-rms at tt, 0.22 LSB, so the worst code width lies at the noise's rms and every other code's error
-far below it, and the DNL rms is a tenth of it. Capacitor matching therefore stays below the
-comparator's noise, as the specification claims, with this coefficient. The figures are quantized
-to the ramp's 1/32 LSB.
-
-The model's planted fault (design review P2): the plan put the fault in the bootstrap capacitor at a
-tenth of its size and asked for a schematic run that drops sndr_narrow at least 5 dB under 55 dB at
-every corner first. The runs below are the model bench (or its tone deck alone, noted) on a patched
-copy of the tree, the comparator extracted and every other block schematic.
+The model's planted fault: the plan put the fault in the bootstrap capacitor at a tenth of its size
+and asked for a schematic run that drops sndr_narrow at least 5 dB under 55 dB at every corner
+first. The runs below are the model bench of eaa3873 (with the former fixed 80 uV latch term), or
+its tone deck alone where noted, on a patched copy of the tree, the comparator extracted and every
+other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +629,16 @@ copy of the tree, the comparator extracted and every other block schematic.
 
 At ff_hot the input legs see 1.89 V of gate drive even without a boost and a low threshold, so no
 single slip of the sampling network that we tried distorts there, and the noise path needs a far
-larger slip than a tenfold resistor. The fault stays the bootstrap capacitor at a tenth. It fails
+larger slip than a tenfold resistor.
+
+With the latch term divided by the preamp gain, a gain slip was tried as well: the preamp's loads
+drawn at a tenth of their length, in cells/preamp.sp and layout/comparator.tcl together
+(tests/faults/preamp_short_loads.patch, which passes DRC and LVS and gives a preamp gain of 1.37
+at tt against 10.98). cmp_noise then refuses its spectrum, which has not rolled off by 10 GHz (4.4
+to 6.1 % of the power beyond it against the 3 % bound), so the model bench stops at every corner and
+a fault run would count a crash, not a catch. Integrated with a one-pole tail outside the bench, the
+model reads 52.58, 52.62 and 52.30 dB at tt, ss_cold and ff_hot, about 2.5 dB under the limit, so
+this slip gives no 5 dB margin either. The fault stays the bootstrap capacitor at a tenth. It fails
 sndr_narrow by 21 dB at ss_cold, and signoff's fault run catches it there. The every-corner margin
 that the review asked for is not met and stands in signoff/pending as a listed miss.
 

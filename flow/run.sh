@@ -35,14 +35,21 @@ for file in 6_final.odb 6_final.sdc 6_final.spef 6_final.gds; do
 done
 
 # STATIC TIMING
-lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# The corner libraries are named in config.mk only, and the flow prints them back.
+corner_lib() {
+  make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$project/flow/config.mk" "print-$1" 2>/dev/null \
+    | sed -n "s/^$1: //p"
+}
+
 number='^-?[0-9]+(\.[0-9]+)?$'
 setup=""
 hold=""
-for corner in slow:ss_n40C_1v60 fast:ff_n40C_1v95; do
-  name=${corner%%:*}
+for name in slow fast; do
+  variable=$(echo "$name" | tr a-z A-Z)_LIB_FILES
+  lib=$(corner_lib "$variable")
+  [[ -n $lib && $lib != *" "* && -s $lib ]] || fail "config.mk names no single $variable"
   report=$log_dir/sta_$name.log
-  CORNER_LIB=$lib_dir/sky130_fd_sc_hd__${corner#*:}.lib RESULTS_DIR=$results \
+  CORNER_LIB=$lib RESULTS_DIR=$results \
     openroad -no_init -no_splash -exit "$project/flow/slack.tcl" > "$report" 2>&1 \
     || fail "timing at the $name corner failed; see $report"
 

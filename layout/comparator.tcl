@@ -38,12 +38,10 @@ proc device {type orient x y args} {
 }
 
 # SPINES
-# The preamp sits below the latch, both mirrored about x = 0. Drains, sources
-# and gates drop on metal 1 to horizontal metal 2 tracks, and the tracks meet
-# vertical metal 3 spines. Mirror nets take mirror spines, so both halves see
-# the same wire lengths and crossings. The latch's own nets run over its rows
-# close to the axis, because a few fF of imbalance there moves its trip point
-# by more than the 0.4 mV that the decision-time bench resolves.
+# The preamp sits below the latch. Taps drop on metal 1 to horizontal metal 2
+# tracks, which meet vertical metal 3 spines. The two nets of a pair have
+# spines mirrored about x = 0, and each of their tracks is either mirrored at
+# the same height or spans the axis symmetrically.
 set spine_x [dict create tail 0 clki 0]
 foreach left {vss da inp pn vbn clk} right {vdd db inn po vcasc clkb} x {11.5 12.2 12.9 13.6 14.3 15.0} {
     dict set spine_x $left -$x
@@ -53,13 +51,21 @@ foreach left {xa lp rp outp} right {xb ln rn outn} x {2.8 3.5 4.2 4.9} {
     dict set spine_x $left -$x
     dict set spine_x $right $x
 }
+
+# differential pairs
+set mate [dict create]
+foreach {left right} {inp inn da db pn po xa xb lp ln rp rn outp outn} {
+    dict set mate $left $right
+    dict set mate $right $left
+}
 set ring_x {vss 10 vdd 8.5}
 set spine_y [dict create]
 
-# Horizontal metal 2 track at y for net: vias on the taps at xs, a via on
-# its spine, and with inner set a via on the guard ring that it crosses when
-# it is the ring's net. A reach above zero stretches it to -reach .. reach.
-proc track {net y xs {inner 1} {reach 0}} {
+# Metal 2 track at y for net, with vias on the taps at xs, on its spine and,
+# with inner set, on its own guard ring. It spans the axis out to its farthest
+# tap or spine, unless split is set for a track that shares its height with
+# the pair's other net.
+proc track {net y xs {inner 1} {split 0}} {
     global spine_x spine_y ring_x
     foreach x $xs { via via1 $x $y }
     if {[dict exists $spine_x $net]} {
@@ -72,20 +78,22 @@ proc track {net y xs {inner 1} {reach 0}} {
         set rx [expr {[dict get $ring_x $net] * ([dict get $spine_x $net] < 0 ? -1 : 1)}]
         via via1 $rx $y
     }
-    if {$reach > 0} { lappend xs -$reach $reach }
+    if {!$split} {
+        set reach 0
+        foreach x $xs { set reach [expr {max($reach, abs($x))}] }
+        lappend xs -$reach $reach
+    }
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
 }
 
-# Row of single-finger l = 0.15 devices with gate contacts on top. Each
-# device is {x w left right gate}. Sources and drains go down to the track
-# slots listed in below (upward), gates go up to the slots in above. A slot
-# of two mirror nets holds both at one height, each on its own side. A slot
-# of one net spans the row symmetrically, so that mirror nets on two slots
-# see the same wire. A net listed twice takes its taps on the slot nearest
-# the devices, and the other slot shields its neighbours.
+# Row of single-finger l = 0.15 devices, each {x w left right gate}. Sources
+# and drains go down to the slots in below (listed upward), gates up to the
+# slots in above. A slot of two nets of a pair holds both at one height, each
+# on its own side. A net listed twice takes its taps on the nearer slot, and
+# the other one is a shield.
 proc row {type below above devices} {
-    global y spine_x
+    global y mate
     set pad [dict get {nfet_01v8 0.275 pfet_01v8 0.32} $type]
     set shift [dict get {nfet_01v8 0.155 pfet_01v8 0.18} $type]
     set low [expr {$y + 0.3}]
@@ -110,33 +118,43 @@ proc row {type below above devices} {
     foreach slot $above k [lsearch -all $above *] {
         lappend slots $slot [expr {$high + 0.6 * $k}] gate
     }
+
+    # nearest slot of each net
+    set tap_y [dict create]
+    foreach {slot yt kind} $slots {
+        foreach net $slot {
+            if {![dict exists $tap_y $kind$net]} { dict set tap_y $kind$net $yt }
+        }
+    }
+
+    # Both nets of a pair on two slots drop to the farther one, so their
+    # drops cross the same tracks.
     set done {}
     foreach {slot yt kind} $slots {
         foreach net $slot {
             set xs {}
             if {[lsearch $done $kind$net] < 0} {
                 lappend done $kind$net
+                set reach $yt
+                if {[dict exists $mate $net] && [dict exists $tap_y $kind[dict get $mate $net]]} {
+                    set other [dict get $tap_y $kind[dict get $mate $net]]
+                    set reach [expr {$kind eq "sd" ? min($yt, $other) : max($yt, $other)}]
+                }
                 if {$kind eq "sd" && [dict exists $sd $net]} {
                     foreach xc [dict get $sd $net] {
-                        rect metal1 [expr {$xc - 0.115}] [expr {$yt - 0.13}] [expr {$xc + 0.115}] [expr {$bottom + 0.1}]
+                        rect metal1 [expr {$xc - 0.115}] [expr {$reach - 0.13}] [expr {$xc + 0.115}] [expr {$bottom + 0.1}]
                         lappend xs $xc
                     }
                 }
                 if {$kind eq "gate" && [dict exists $gates $net]} {
                     foreach g [dict get $gates $net] {
                         lassign $g xc ypad
-                        rect metal1 [expr {$xc - 0.115}] $ypad [expr {$xc + 0.115}] [expr {$yt + 0.13}]
+                        rect metal1 [expr {$xc - 0.115}] $ypad [expr {$xc + 0.115}] [expr {$reach + 0.13}]
                         lappend xs $xc
                     }
                 }
             }
-            set reach 0
-            if {[llength $slot] == 1} {
-                set ends $xs
-                if {[dict exists $spine_x $net]} { lappend ends [dict get $spine_x $net] }
-                foreach x $ends { set reach [expr {max($reach, abs($x))}] }
-            }
-            track $net $yt $xs 1 $reach
+            track $net $yt $xs 1 [expr {[llength $slot] > 1}]
         }
     }
     set y [expr {$high + 0.6 * [llength $above]}]
@@ -169,40 +187,43 @@ for {set k 0} {$k < 12} {incr k} { lappend pads [expr {-7.095 + 1.29 * $k}] }
 track vbn [expr {$y_tail + 1.025}] $pads
 
 # PREAMP INPUT PAIR
-# Two rows of four 7 um fingers, A B B A over B A A B, both rows on the tail
-# strap of the centre spine. Gates of inp are strapped above each row and
-# those of inn below, so both inputs have the same wire. Each row ends in a dummy finger of its own
-# diffusion, drain, source and gate tied to the ring on metal 1 (a dummy
-# that shared the drain would stay in the netlist as an extra device).
+# Two rows of six 7 um fingers, D A B B A D over D B A A B D. A dummy's gate
+# and outer diffusion are tied to the drain beside it, so LVS drops it as a
+# shorted device and the dummies stay on the poly pitch. inp is strapped
+# above each row and inn below, so the rows mirror each other about the line
+# between them with A and B exchanged.
 proc pair_row {yc columns top bottom} {
-    device nfet_01v8 0 0 $yc w 7 l 0.5 nf 4
+    device nfet_01v8 0 0 $yc w 7 l 0.5 nf 6
     foreach net {da tail db} dy {1.5 0 -1.5} {
         set xs {}
-        foreach c $columns k {0 1 2 3 4} {
-            if {$c eq $net} { lappend xs [expr {-1.58 + 0.79 * $k}] }
+        foreach c $columns k {0 1 2 3 4 5 6} {
+            if {$c eq $net} { lappend xs [expr {-2.37 + 0.79 * $k}] }
         }
         track $net [expr {$yc + $dy}] $xs
     }
     foreach gates [list $top $bottom] sign {1 -1} {
         set xs {}
-        foreach g [lrange $gates 1 end] { lappend xs [expr {-1.185 + 0.79 * $g}] }
+        foreach g [lrange $gates 1 end] { lappend xs [expr {-1.975 + 0.79 * $g}] }
         track [lindex $gates 0] [expr {$yc + 3.775 * $sign}] $xs
-    }
-    foreach x {-2.6 2.6} sign {-1 1} {
-        device nfet_01v8 0 $x $yc w 7 l 0.5 nf 1
-        set yd [expr {$yc - 3.775 * $sign}]
-        rect metal1 [expr {$x - 0.51}] [expr {$yc - 3.44 * $sign}] [expr {$x + 0.51}] [expr {$yd + 0.115 * $sign}]
-        rect metal1 $x [expr {$yd - 0.115}] [expr {10 * $sign}] [expr {$yd + 0.115}]
+
+        # dummy gates to the outer drains
+        foreach x {-1.975 1.975} xo {-2.37 2.37} {
+            rect metal1 $x [expr {$yc + 3.66 * $sign}] $xo [expr {$yc + 3.89 * $sign}]
+            rect metal1 [expr {$xo - 0.115}] [expr {$yc + 3.3 * $sign}] [expr {$xo + 0.115}] [expr {$yc + 3.89 * $sign}]
+        }
+
+        # vss shield outside the strap
+        track vss [expr {$yc + 4.4 * $sign}] {} 0
     }
 }
-set y_p1 [expr {$y_tail + 5.8}]
+set y_p1 [expr {$y_tail + 6.4}]
 set y_p2 [expr {$y_p1 + 8.8}]
-pair_row $y_p1 {da tail db tail da} {inp 0 3} {inn 1 2}
-pair_row $y_p2 {db tail da tail db} {inp 1 2} {inn 0 3}
+pair_row $y_p1 {da da tail db tail da da} {inp 1 4} {inn 2 3}
+pair_row $y_p2 {db db tail da tail db db} {inp 2 3} {inn 1 4}
 
 # PREAMP CASCODES
 # Two 5 um fingers per side, mirrored.
-set y [expr {$y_p2 + 4.3}]
+set y [expr {$y_p2 + 4.9}]
 row nfet_01v8 {{da db} {pn po}} {vcasc} {
     {-3.0 5 da pn vcasc} {-1.8 5 pn da vcasc} {1.8 5 db po vcasc} {3.0 5 po db vcasc}
 }
@@ -210,32 +231,57 @@ set preamp_top [expr {$y + 0.5}]
 ring psd -10 [expr {$y_tail - 2}] 10 $preamp_top
 
 # LOAD RESISTORS
-# One array of four strips: dummy, outn load, outp load, dummy. The loads
-# run in opposite directions, each output at its own side, and each dummy
-# has both ends on vss.
+# One array of four strips: dummy, pn load, po load, dummy. The loads run in
+# opposite directions and are point-symmetric about the array's centre. Each
+# load end leaves on metal 2 to a metal 3 riser beyond the array's end, to
+# keep metal 2 off both load bodies.
+set res_l 41.3
+set res_head [expr {$res_l / 2 + 1}]
+set riser_x 22.35
+proc load_end {net x y yt} {
+    global spine_x spine_y riser_x
+    set xo [expr {$x < 0 ? -$riser_x : $riser_x}]
+    set sx [dict get $spine_x $net]
+    via via1 $x $y
+    rect metal2 [expr {min($x, $xo) - 0.2}] [expr {$y - 0.13}] [expr {max($x, $xo) + 0.2}] [expr {$y + 0.13}]
+    via via2 $xo $y
+    rect metal3 [expr {$xo - 0.17}] [expr {min($y, $yt) - 0.2}] [expr {$xo + 0.17}] [expr {max($y, $yt) + 0.2}]
+    via via2 $xo $yt
+    via via2 $sx $yt
+    rect metal2 [expr {min($xo, $sx) - 0.2}] [expr {$yt - 0.13}] [expr {max($xo, $sx) + 0.2}] [expr {$yt + 0.13}]
+    dict lappend spine_y $net $yt
+}
 set y_res [expr {$preamp_top + 3.5}]
-device res_high_po_0p69 90 0 $y_res l 41.3 nx 4
-track vss [expr {$y_res - 1.755}] {-21.65 21.65} 0
-track vss [expr {$y_res + 1.755}] {-21.65 21.65} 0
-track pn [expr {$y_res - 0.585}] {-21.65} 0
-track vdd [expr {$y_res - 0.585}] {21.65} 0
-track vdd [expr {$y_res + 0.585}] {-21.65} 0
-track po [expr {$y_res + 0.585}] {21.65} 0
+device res_high_po_0p69 90 0 $y_res l $res_l nx 4
+
+# dummies on vss
+foreach dy {-1.755 1.755} {
+    track vss [expr {$y_res + $dy}] [list -$res_head $res_head] 0
+}
+
+# load ends
+load_end pn -$res_head [expr {$y_res - 0.585}] [expr {$y_res - 2.5}]
+load_end vdd $res_head [expr {$y_res - 0.585}] [expr {$y_res - 2.5}]
+load_end vdd -$res_head [expr {$y_res + 0.585}] [expr {$y_res + 2.5}]
+load_end po $res_head [expr {$y_res + 0.585}] [expr {$y_res + 2.5}]
 
 # OUTPUT CAPACITORS
-# Over the resistor array. The generated cell has its top plate 0.73 um left
-# of its origin and its bottom-plate metal 4 strip at 2.59 to 3.07 um. The
-# top plates stand mirrored at 5.13 um from the axis, and a MiM edge keeps
-# 1.34 um from any other metal 3. Bottom plates go to the vss spine, top
-# plates up on metal 4 to the output spines.
+# Over the resistor array, the right one mirrored. The generated cell has its
+# top plate 0.73 um left of its origin and its bottom-plate metal 4 strip 2.59
+# to 3.07 um right of it. A MiM edge keeps 1.34 um from any other metal 3.
 device cap_mim_m3_1 0 -4.4 $y_res w 4.32 l 4.32
-device cap_mim_m3_1 0 5.86 $y_res w 4.32 l 4.32
+device cap_mim_m3_1 h 4.4 $y_res w 4.32 l 4.32
+
+# bottom plates to vss below the array
 set vss_x [dict get $spine_x vss]
-rect metal3 $vss_x [expr {$y_res - 0.5}] -7.4 [expr {$y_res + 0.5}]
-rect metal4 8.45 $y_res 8.91 [expr {$y_res - 3.3}]
-rect metal4 $vss_x [expr {$y_res - 2.7}] 8.91 [expr {$y_res - 3.3}]
+foreach x {-1.57 1.57} {
+    rect metal4 [expr {$x - 0.23}] $y_res [expr {$x + 0.23}] [expr {$y_res - 3.3}]
+}
+rect metal4 $vss_x [expr {$y_res - 2.7}] [expr {-$vss_x}] [expr {$y_res - 3.3}]
 via via3 $vss_x [expr {$y_res - 3}]
-dict lappend spine_y vss $y_res [expr {$y_res - 3}]
+dict lappend spine_y vss [expr {$y_res - 3}]
+
+# top plates to the output spines
 foreach net {pn po} x {-5.13 5.13} {
     set sx [dict get $spine_x $net]
     set yt [expr {$y_res + 3.5}]
@@ -254,8 +300,9 @@ row nfet_01v8 {sn vss xa xb vss} {vss po pn vss clki} {
     {-4.2 1.5 vss sn clki} {-3.0 2 vss vss vss} {-1.8 2 sn xa po} {-0.6 2 xb sn pn}
     {0.6 2 sn xb pn} {1.8 2 xa sn po} {3.0 2 vss vss vss} {4.2 1.5 sn vss clki}
 }
-# Cross-coupled pair at the centre, then output inverters and the NOR pull-downs.
-row nfet_01v8 {vss {outp outn} {rp rn} {lp ln} {xa xb}} {vss lp ln vss rp rn outp outn} {
+# Cross-coupled pair at the centre, then output inverters and the NOR
+# pull-downs. Each pair of gate tracks lies between two shields.
+row nfet_01v8 {vss {outp outn} {rp rn} {lp ln} {xa xb}} {vss lp ln vss rp rn vss outp outn vss} {
     {-4.2 0.5 outp vss outn} {-3.0 0.5 vss outp rn} {-1.8 0.5 vss rp lp} {-0.6 1 lp xa ln}
     {0.6 1 xb ln lp} {1.8 0.5 rn vss ln} {3.0 0.5 outn vss rp} {4.2 0.5 vss outn outp}
 }
@@ -265,7 +312,7 @@ row nfet_01v8 {vss {outp outn} {rp rn} {lp ln} {xa xb}} {vss lp ln vss rp rn out
 # NOR pull-ups, mirrored outward from the centre.
 set nwell_bottom [expr {$y + 0.5}]
 set y [expr {$nwell_bottom + 0.5}]
-row pfet_01v8 {{outp outn} {pa pb} {rp rn} {xa xb} {lp ln} vdd} {clki vdd lp ln vdd rp rn outp outn} {
+row pfet_01v8 {{outp outn} {pa pb} {rp rn} {xa xb} {lp ln} vdd} {clki vdd lp ln vdd rp rn vdd outp outn vdd} {
     {-6.6 1.5 outp pa outn} {-5.4 1.5 pa vdd rn} {-4.2 1 vdd rp lp} {-3.0 0.6 xa vdd clki}
     {-1.8 0.6 vdd lp clki} {-0.6 1 lp vdd ln} {0.6 1 vdd ln lp} {1.8 0.6 ln vdd clki}
     {3.0 0.6 vdd xb clki} {4.2 1 rn vdd ln} {5.4 1.5 vdd pb rp} {6.6 1.5 pb outn outp}
@@ -283,6 +330,12 @@ row nfet_01v8 {vss clkb clki} {clk clkb} {{-0.6 0.42 vss clkb clk} {0.6 1.5 clki
 ring psd -10 $latch_bottom 10 [expr {$y + 0.5}]
 
 # SPINES AND PORTS
+# Both spines of a pair run over the same height.
+foreach {left right} {vss vdd da db inp inn pn po vbn vcasc clk clkb xa xb lp ln rp rn outp outn} {
+    set ys [concat [dict get $spine_y $left] [dict get $spine_y $right]]
+    dict set spine_y $left $ys
+    dict set spine_y $right $ys
+}
 dict for {net ys} $spine_y {
     set x [dict get $spine_x $net]
     rect metal3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \

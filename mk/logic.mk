@@ -19,7 +19,7 @@ $(LOGIC_COSIM): rtl/sar_cosim.sv $(LOGIC_RTL)
 logic-check: logic-test logic-reset logic-power
 
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_logic.py
+	$(PYTHON) -m pytest -q tests/test_logic.py tests/test_netlist_fanout.py
 
 logic-reset:
 	sh benches/logic_reset.sh

@@ -20,8 +20,11 @@ module mosnib_analog (
   //   errors then move the binary weights but never unbalance the two sides.
   // - Comparator noise is one Gaussian draw per decision, with nothing carried over
   //   from one strobe to the next.
-  // - sigma_latch is a hand estimate of the latch's noise divided by the preamp
-  //   gain, not a simulation. sigma_preamp comes from the preamp's .noise run.
+  // - sigma_latch is a hand estimate of the latch's own noise divided by the
+  //   preamp gain of the corner, not a simulation. sigma_preamp comes from the
+  //   preamp's .noise run.
+  // - kT/C is taken once per sample on the top plates, whose node holds the array
+  //   and its parasitic, so its variance is 2kT alpha / ctot differentially.
 
   localparam int GROUPS = 11;            // C0 to C9, then the dummy
   localparam int DUMMY = 10;
@@ -44,7 +47,11 @@ module mosnib_analog (
   real sigma_latch = 80e-6;
   real temp_c = 27.0;
   real unit_cap = 9.24e-15;
-  real cap_sigma = 0.0;                  // relative, per unit capacitor
+  // The kit's cap_mim_m3_1 draws each instance with a relative sigma of
+  // sw_mm_cmim / sqrt(wc lc), where wc = w + sw_cap_mim_dw (combined models,
+  // models_capacitors.spice and models_global.spice): 4.7e-3 um / 2.15 um for our
+  // 2 x 2 um unit at the nominal edge growth of 0.15 um.
+  real cap_sigma = 2.186e-3;             // relative, per unit capacitor
   real noise = 1.0;                      // 0 turns kT/C and comparator noise off
   int  seed = 1;
 
@@ -72,7 +79,7 @@ module mosnib_analog (
     void'($value$plusargs("seed=%d", seed));
     seed_streams();
     build_array();
-    sigma_ktc = $sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) / ctot);  // both sides
+    sigma_ktc = $sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) * alpha / ctot);  // both sides
     sigma_cmp = $sqrt(sigma_preamp ** 2 + sigma_latch ** 2);
   end
 
@@ -173,6 +180,16 @@ module mosnib_analog (
     if (top_on) return 0.0;
     for (int group = 0; group < GROUPS; group++)
       sum += cap[group] * (plate(4'(group), held[group]) - held[group]);
+    return alpha * sum / ctot + n_ktc;
+  endfunction
+
+  // Top plates of the held sample with the drivers at a given code and the dummy
+  // low, as in the cycle after the last decision.
+  function automatic real top_plate_at(logic [9:0] code);
+    logic [10:0] high = {1'b0, code};
+    real sum = 0.0;
+    for (int group = 0; group < GROUPS; group++)
+      sum += cap[group] * ((high[group] ? vref : -vref) - held[group]);
     return alpha * sum / ctot + n_ktc;
   endfunction
 

@@ -49,22 +49,34 @@ def decode(time, done, range_pin, vin_diff, bits, vdd):
     return records
 
 
-def last_code_per_point(records, wide, tolerance=1e-6):
-    """Inputs and codes of one range, the last conversion of each held point.
+def last_per_point(records, wide, tolerance=1e-6):
+    """Indices into records of the last conversion of each held point of one range, by input.
 
     Conversions whose inputs lie within tolerance (volts) are one point. A
     rounded key would split a point whose input sits on a rounding boundary.
     """
     inputs = []
-    codes = []
-    for _, record_wide, vin, code in records:
+    last = []
+    for index, (_, record_wide, vin, _) in enumerate(records):
         if record_wide != wide:
             continue
-        match = [index for index, value in enumerate(inputs) if abs(value - vin) <= tolerance]
+        match = [number for number, value in enumerate(inputs) if abs(value - vin) <= tolerance]
         if match:
-            codes[match[0]] = code
+            last[match[0]] = index
         else:
             inputs.append(vin)
-            codes.append(code)
-    order = np.argsort(inputs)
-    return np.array(inputs)[order], np.array(codes, dtype=int)[order]
+            last.append(index)
+    return [last[number] for number in np.argsort(inputs)]
+
+
+def last_code_per_point(records, wide, tolerance=1e-6):
+    """Inputs and codes of one range, the last conversion of each held point."""
+    kept = last_per_point(records, wide, tolerance)
+    inputs = np.array([records[index][2] for index in kept], dtype=float)
+    codes = np.array([records[index][3] for index in kept], dtype=int)
+    return inputs, codes
+
+
+def read_after(time, signal, instants, delay):
+    """signal at delay after each instant, interpolated between samples."""
+    return np.interp(np.asarray(instants, dtype=float) + delay, time, signal)

@@ -1,5 +1,8 @@
 """DNL and INL from the codes of a fine, noise-free input ramp."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 CODES = 1024
@@ -54,3 +57,28 @@ def dnl_inl(levels):
     dnl[1:-1] = np.diff(levels[1:]) / lsb - 1
     inl[1:-1] = (levels[1:-1] - levels[1] - lsb * np.arange(CODES - 2)) / lsb
     return dnl, inl
+
+
+def mim_unit_sigma(kit, side_um):
+    """Relative sigma of one square cap_mim_m3_1 of the given side at the nominal corner.
+
+    kit is the combined models folder (libs.tech/combined/continuous). The model
+    scales each instance by sw_mm_cmim / sqrt(wc lc), where wc and lc are the drawn
+    sides plus the edge growth sw_cap_mim_dw. Files that do not read as that
+    expression are refused, so a changed kit cannot pass silently.
+    """
+    kit = Path(kit)
+    capacitors = (kit / "models_capacitors.spice").read_text()
+    compact = re.sub(r"\s+", "", capacitors)
+    for term in ("wc={w+sw_cap_mim_dw*1e6}", "lc={l+sw_cap_mim_dw*1e6}", "sw_mm_cmim/sqrt(wc*lc*mult)"):
+        if term not in compact:
+            raise ValueError(f"{kit}: the MIM model has no {term}")
+    coefficient = re.search(r"sw_mm_cmim\s*=\s*([-+0-9.eE]+)", (kit / "models_global.spice").read_text())
+    growth = re.search(r"sw_cap_mim_dw\s*=\s*\{([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}",
+                       (kit / "parameters_cap_nom.spice").read_text())
+    if coefficient is None or growth is None:
+        raise ValueError(f"{kit}: no sw_mm_cmim or nominal sw_cap_mim_dw")
+    if float(growth.group(2)) != 0.0:
+        raise ValueError(f"{kit}: the nominal edge growth moves with the corner")
+    side = side_um + float(growth.group(1)) * 1e6
+    return float(coefficient.group(1)) / side

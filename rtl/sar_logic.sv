@@ -43,23 +43,30 @@ module sar_logic (
     if (!areset_n) cycle <= 4'd15;
     else           cycle <= cycle_next;
 
-  // RANGE AND VALID FLAG
-  logic range_q;     // range of the conversion in progress
+  // MODE CAPTURE
+  // RANGE is taken at the falling edge of cycle 15, and every register below
+  // reads range_q, so a pin that moves near that edge still gives one range for
+  // the whole conversion. The flop has no reset because cycle rests at 15 under
+  // reset, so it follows the pin until the release edge and takes it there.
+  logic range_q;     // range of the next or current conversion
+
+  always_ff @(negedge clk)
+    if (cycle == 4'd15) range_q <= range_sel;
+
+  // VALID FLAG
+  logic range_last;  // range of the previous conversion
   logic primed;      // one conversion has started since reset
   logic valid;       // this conversion gets a done pulse
-  logic range_next;
-
-  assign range_next = (cycle_next == 4'd0) ? range_sel : range_q;
 
   always_ff @(posedge clk or negedge areset_n)
     if (!areset_n) begin
-      range_q <= 1'b0;
-      primed  <= 1'b0;
-      valid   <= 1'b0;
+      range_last <= 1'b0;
+      primed     <= 1'b0;
+      valid      <= 1'b0;
     end else if (cycle_next == 4'd0) begin
-      range_q <= range_sel;
-      primed  <= 1'b1;
-      valid   <= primed && (range_sel == range_q);
+      range_last <= range_q;
+      primed     <= 1'b1;
+      valid      <= primed && (range_q == range_last);
     end
 
   // SAR REGISTER AND DRIVERS
@@ -90,7 +97,7 @@ module sar_logic (
       dn_dummy <= 1'b1;
     end else if (tracking_next) begin
       up_dummy <= 1'b0;
-      if (range_next) begin
+      if (range_q) begin
         // b9 samples, b8 held at +1, b7 to b0 and the dummy at -1
         up       <= 10'b01_0000_0000;
         dn       <= 10'b00_1111_1111;
@@ -144,7 +151,7 @@ module sar_logic (
       latch_rise   <= 1'b0;
     end else begin
       track_h_rise <= tracking_next ^ track_h_fall;
-      track_l_rise <= (tracking_next && !range_next) ^ track_l_fall;
+      track_l_rise <= (tracking_next && !range_q) ^ track_l_fall;
       latch_rise   <= latch_fall;  // strobe ends at every rising edge
     end
 

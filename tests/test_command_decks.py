@@ -1,3 +1,4 @@
+import time
 from pathlib import Path
 
 import pytest
@@ -69,3 +70,30 @@ def test_printed_value():
         command_decks.printed(log, "absent")
     with pytest.raises(DeckError):
         command_decks.printed("vn_uv = abc\n", "vn_uv")
+
+
+def test_side_decks_wait_for_a_free_core(tmp_path, monkeypatch):
+    running = []
+    started = []
+    most = [0]
+
+    def fake_run(deck, folder):
+        running.append(folder)
+        started.append(folder)
+        most[0] = max(most[0], len(running))
+        time.sleep(0.05)
+        running.remove(folder)
+        return f"log of {deck.name}"
+
+    monkeypatch.setattr(command_decks, "run_ngspice", fake_run)
+    monkeypatch.setattr(command_decks, "cores", lambda: 2)
+    header = tmp_path / "header.spice"
+    header.write_text("\n")
+    benches = {name: CASES / "leaf.sp" for name in ("first", "second", "third", "fourth")}
+    logs, folders = command_decks.run_side_by_side(benches, tmp_path, header, ROOT / CASES / "schematic.spice",
+                                                   main="first")
+    assert most[0] == 2
+    assert set(started[:2]) == {tmp_path, tmp_path / "second"}
+    assert set(started[2:]) == {tmp_path / "third", tmp_path / "fourth"}
+    assert set(logs) == set(benches)
+    assert folders["first"] == tmp_path and folders["second"] == tmp_path / "second"

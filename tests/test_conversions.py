@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mosnib_meas.conversions import CLOCK_PERIOD, decode, last_code_per_point
+from mosnib_meas.conversions import CLOCK_PERIOD, decode, last_code_per_point, last_per_point, read_after
 
 STEP = 31.25e-9
 PERIOD = 2e-6
@@ -101,3 +101,15 @@ def test_point_on_a_rounding_boundary_stays_one_point():
     vin, codes = last_code_per_point(records, wide=1)
     assert vin.size == 2
     assert list(codes) == [72, 700]
+
+
+def test_last_per_point_gives_the_record_of_each_point():
+    records = [(1.0, 1, 0.2, 10), (2.0, 1, 0.2, 11), (3.0, 1, -0.1, 5), (4.0, 0, 0.2, 7), (5.0, 1, -0.1, 6)]
+    assert last_per_point(records, 1) == [4, 1]
+    assert last_per_point(records, 0) == [3]
+
+
+def test_read_after_interpolates_at_the_delay():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    ramp = 10 * time
+    assert np.allclose(read_after(time, ramp, [0.5, 1.25], 0.5), [10.0, 17.5])

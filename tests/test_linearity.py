@@ -1,7 +1,13 @@
+import os
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
-from mosnib_meas.linearity import dnl_inl, transitions
+from mosnib_meas.linearity import dnl_inl, mim_unit_sigma, transitions
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 LSB = 0.8 / 1024
 STEP = LSB / 16
@@ -79,3 +85,46 @@ def test_falling_code_fails():
     codes[5000] = codes[5000] - 3
     with pytest.raises(ValueError):
         transitions(vin, codes)
+
+
+# THE KIT'S UNIT MISMATCH
+CAPACITOR_MODEL = """\
+.subckt  sky130_fd_pr__cap_mim_m3_1 c0 c1  mult=1
++ w=1 l=1
+.param  wc = {w+sw_cap_mim_dw*1e6}
++ lc = {l+sw_cap_mim_dw*1e6}
++ carea = {sw_cap_mim_ca*wc*lc*(1+mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)*sw_mm_cmim/sqrt(wc*lc*mult))}
+c1 c0  c1 c = {carea}
+.ends sky130_fd_pr__cap_mim_m3_1
+"""
+
+
+def small_kit(folder, model=CAPACITOR_MODEL, growth="{1.5e-07+corner_factor*0.0}"):
+    (folder / "models_capacitors.spice").write_text(model)
+    (folder / "models_global.spice").write_text(".param\n+ sw_mm_cmim = 4.000e-03 ;  MIM\n")
+    (folder / "parameters_cap_nom.spice").write_text(
+        f".param sw_cap_mim_dw = {growth} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)\n")
+    return folder
+
+
+def test_unit_sigma_of_a_small_kit(tmp_path):
+    assert mim_unit_sigma(small_kit(tmp_path), 2.0) == pytest.approx(4e-3 / 2.15)
+    assert mim_unit_sigma(small_kit(tmp_path), 9.85) == pytest.approx(4e-4)
+
+
+@pytest.mark.parametrize("case", ["area_only", "corner_growth"])
+def test_other_expressions_fail(tmp_path, case):
+    if case == "area_only":
+        kit = small_kit(tmp_path, model=CAPACITOR_MODEL.replace("sqrt(wc*lc*mult)", "sqrt(w*l*mult)"))
+    else:
+        kit = small_kit(tmp_path, growth="{1.5e-07+corner_factor*9.5e-08}")
+    with pytest.raises(ValueError):
+        mim_unit_sigma(kit, 2.0)
+
+
+def test_model_default_is_the_kits():
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+    default = re.search(r"real\s+cap_sigma\s*=\s*([0-9.eE+-]+)\s*;",
+                        (ROOT / "model/mosnib_analog.sv").read_text())
+    assert default, "no cap_sigma default in the model"
+    assert float(default.group(1)) == pytest.approx(mim_unit_sigma(kit, 2.0), rel=1e-3)

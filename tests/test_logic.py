@@ -27,6 +27,28 @@ def test_reset_leaves_no_unknown_output():
     assert figures["unknown_outputs"] == 0, log
 
 
+# RESET SCRIPT'S CHECK
+RESET_CASES = ROOT / "tests" / "cases" / "logic_reset"
+
+
+def check_reset_log(log):
+    return subprocess.run(["sh", str(ROOT / "benches" / "logic_reset.sh"), str(log)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=30)
+
+
+def test_reset_check_passes_a_clean_log():
+    result = check_reset_log(RESET_CASES / "clean.log")
+    assert result.returncode == 0, result.stderr
+
+
+# unknown_dout.log comes from tb_reset with DOUT's reset removed
+@pytest.mark.parametrize("name", ["unknown_dout.log", "truncated.log", "missing.log"])
+def test_reset_check_fails_a_bad_log(name):
+    result = check_reset_log(RESET_CASES / name)
+    assert result.returncode != 0
+    assert "logic_reset:" in result.stderr
+
+
 # GATE LEVEL
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):

@@ -2,10 +2,16 @@ import math
 import pathlib
 import shutil
 import subprocess
+from statistics import NormalDist
 
+import numpy as np
 import pytest
 
+from benches import command_decks as decks
+from benches import model_bench
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
 
 SAMPLER = {
     "gain_narrow": 0.95, "offset_narrow": 3e-3, "c2_narrow": 0.1,
@@ -69,3 +75,107 @@ def test_sines_repeat(model, tmp_path):
     first = sine_codes(model, tmp_path / "c", "+seed=5")
     assert first == sine_codes(model, tmp_path / "d", "+seed=5")
     assert first != sine_codes(model, tmp_path / "e", "+seed=6")
+
+
+def convert_points(model, folder, points, *plusargs):
+    """The model's output rows for (range, input[, code]) points."""
+    (folder / "points.txt").write_text("".join(" ".join(str(field) for field in point) + "\n"
+                                               for point in points))
+    log = simulate(model, "+run=points", f"+points={folder / 'points.txt'}",
+                   f"+codes={folder / 'codes.txt'}", *plusargs)
+    assert "failures = 0" in log, log
+    rows = [line.split() for line in (folder / "codes.txt").read_text().splitlines()]
+    assert len(rows) == len(points) and all(len(row) == 5 for row in rows)
+    return rows
+
+
+# TOP PLATES AT THE END OF A CONVERSION
+def test_top_plates_bracket_the_code(model, tmp_path):
+    levels = [(wide, level) for wide in (0, 1) for level in LEVELS if abs(level) < 0.39 * (wide + 1)]
+    given = [(wide, level, 100 + 50 * index) for index, (wide, level) in enumerate(levels)]
+    rows = convert_points(model, tmp_path, levels + given, "+noise=0", "+cap_sigma=0")
+    step = 0.97 * 0.8 / 1024  # top-plate LSB at the default attenuation, both ranges
+
+    own = rows[:len(levels)]
+    for (wide, level), row in zip(levels, own):
+        low, high = float(row[3]), float(row[4])
+        assert low < 0.0 <= high, (wide, level, row)
+        assert high - low == pytest.approx(step, rel=1e-6)
+
+    for (wide, level, code), row, reference in zip(given, rows[len(levels):], own):
+        assert row[2] == reference[2]
+        shift = (code - int(reference[2])) * step
+        assert float(row[3]) == pytest.approx(float(reference[3]) + shift, abs=1e-9)
+        assert float(row[4]) == pytest.approx(float(reference[3]) + shift + step, abs=1e-9)
+
+
+# NOISE AT A CODE TRANSITION
+# The input is held at and around the 511 to 512 transition. A code of 512 or more
+# means that the MSB decision, the one in doubt there, came out high, so the share
+# of such codes at each level gives the noise by a probit line.
+TRANSITION_CASES = {
+    "comparator": {"sigma_preamp": 240e-6, "sigma_latch": 180e-6, "unit_cap": 1e-12, "temp_c": 27.0},
+    "ktc": {"sigma_preamp": 0.0, "sigma_latch": 0.0, "unit_cap": 0.25e-15, "temp_c": 125.0},
+}
+REPEATS = 1000
+ALPHA = 0.97
+
+
+def expected_sigma(case):
+    ktc = 2 * BOLTZMANN * (case["temp_c"] + 273.15) * ALPHA / (1024 * case["unit_cap"])
+    return math.sqrt(case["sigma_preamp"] ** 2 + case["sigma_latch"] ** 2 + ktc) / ALPHA
+
+
+@pytest.mark.parametrize("name", TRANSITION_CASES)
+def test_noise_at_a_transition(model, tmp_path, name):
+    case = TRANSITION_CASES[name]
+    sigma = expected_sigma(case)
+    levels = [k * 0.5 * sigma for k in range(-3, 4)]
+    points = [(0, f"{level:.9g}") for level in levels for _ in range(REPEATS)]
+    plusargs = [f"+{key}={value}" for key, value in case.items()]
+    rows = convert_points(model, tmp_path, points, "+cap_sigma=0", f"+alpha={ALPHA}", "+seed=3", *plusargs)
+
+    codes = np.array([int(row[2]) for row in rows]).reshape(len(levels), REPEATS)
+    assert codes.min() >= 509 and codes.max() <= 514
+    share = (codes >= 512).mean(axis=1)
+    used = (share > 0.01) & (share < 0.99)
+    assert used.sum() >= 5, share
+    probit = [NormalDist().inv_cdf(value) for value in share[used]]
+    slope, intercept = np.polyfit(np.array(levels)[used], probit, 1)
+    assert 1 / slope == pytest.approx(sigma, rel=0.1)
+    assert abs(intercept / slope) < 0.15 * sigma
+
+
+def test_no_noise_no_split(model, tmp_path):
+    points = [(0, level) for level in (-2e-5, 2e-5) for _ in range(20)]
+    rows = convert_points(model, tmp_path, points, "+noise=0", "+cap_sigma=0")
+    assert [int(row[2]) for row in rows] == [511] * 20 + [512] * 20
+
+
+# CORNER FIGURES OF THE MODEL BENCH
+def test_corner_parameters(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=1.71\n.temp -40\n")
+    logs = {"array": "ctot_pf = 11.5\nunit_sigma = 0.0021\n", "cmp_noise": "gain_dc = 10.5\n"}
+    gain, corner = model_bench.corner_parameters(logs, header)
+    assert gain == 10.5
+    assert corner["temp_c"] == -40.0
+    assert corner["unit_cap"] * 1024 == pytest.approx(11.5e-12)
+    assert corner["cap_sigma"] == 0.0021
+    assert corner["sigma_latch"] == pytest.approx(model_bench.LATCH_NOISE / 10.5)
+
+
+@pytest.mark.parametrize("text", ["* tt\n", ".temp 27\n.temp 85\n"])
+def test_header_needs_one_temperature(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(decks.DeckError):
+        model_bench.header_temperature(header)
+
+
+def test_missing_capacitance_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    logs = {"array": "model_ctot: no charge measured\nunit_sigma = 0.0021\n", "cmp_noise": "gain_dc = 10.5\n"}
+    with pytest.raises(decks.DeckError):
+        model_bench.corner_parameters(logs, header)

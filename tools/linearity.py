@@ -1,12 +1,5 @@
-"""DNL and INL of the model with seeded capacitor mismatch, by a fine noise-free ramp.
-
-The kit gives cap_mim_m3_1 no mismatch, so the unit capacitor's sigma comes from
-a published MIM matching coefficient: the IHP SG13G2 open-source PDK's ngspice
-capacitor models with mismatch (subcircuit cap_cmim) give one sigma of
-1 % / sqrt(area in um^2) a capacitor. Our 2 um x 2 um unit then has 0.5 %.
-"""
-
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -17,9 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.command_decks import MODEL  # noqa: E402
-from mosnib_meas.linearity import dnl_inl, transitions  # noqa: E402
+from mosnib_meas.linearity import dnl_inl, mim_unit_sigma, transitions  # noqa: E402
 
-MATCHING_PCT_UM = 1.0  # one sigma, % um, of a single MIM capacitor
 UNIT_SIDE_UM = 2.0
 FULL_SCALE = {0: 0.8, 1: 1.6}
 NAMES = {0: "narrow", 1: "wide"}
@@ -41,13 +33,14 @@ def convert(folder, wide, vin, cap_sigma, seed):
     if result.returncode != 0:
         sys.exit(f"the model exited {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
     table = np.loadtxt(codes, ndmin=2)
-    if table.shape != (vin.size, 3):
+    if table.shape != (vin.size, 5):
         sys.exit(f"{codes}: {table.shape[0]} codes for {vin.size} points")
     return table[:, 2].astype(int)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="DNL and INL of the model with the kit's capacitor mismatch, by a fine noise-free ramp")
     parser.add_argument("--seeds", type=int, default=6)
     parser.add_argument("--step", type=float, default=1 / 32, help="ramp step in LSB")
     parser.add_argument("--out", type=Path, default=ROOT / "build/linearity")
@@ -56,7 +49,13 @@ def main():
         sys.exit(f"{MODEL}: no such file, run make build")
     arguments.out = arguments.out.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    cap_sigma = MATCHING_PCT_UM / 100 / UNIT_SIDE_UM
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set: run make linearity")
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous"
+    try:
+        cap_sigma = mim_unit_sigma(kit, UNIT_SIDE_UM)
+    except (OSError, ValueError) as error:
+        sys.exit(f"unit capacitor sigma: {error}")
 
     rows = []
     curves = []
@@ -71,7 +70,8 @@ def main():
 
     np.savetxt(arguments.out / "dnl_inl.txt", np.vstack(curves), fmt="%.6g",
                header="range seed code dnl_lsb inl_lsb")
-    lines = [f"unit capacitor sigma {100 * cap_sigma:.2f} %, ramp step {arguments.step} LSB, noise off", "",
+    lines = [f"unit capacitor sigma {100 * cap_sigma:.4f} % (the kit's cap_mim_m3_1 at its nominal edge), "
+             f"ramp step {arguments.step} LSB, noise off", "",
              "| range | seed | max abs DNL (LSB) | max abs INL (LSB) | DNL rms (LSB) |",
              "|---|---|---|---|---|"]
     lines += [f"| {name} | {seed} | {dnl:.3f} | {inl:.3f} | {rms:.3f} |" for name, seed, dnl, inl, rms in rows]

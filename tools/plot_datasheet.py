@@ -77,17 +77,79 @@ def noise_plot(cmp_noise_run, out, label):
     plt.close(figure)
 
 
+def edges(time, signal, threshold, rising=True):
+    above = signal > threshold
+    index = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1])) + 1
+    return time[index]
+
+
+def timing_plot(convert_run, out, label, setup_ns, hold_ns):
+    """CLK, RANGE, DOUT and DONE around the wide deck's change to the narrow range."""
+    columns = read_wrdata(convert_run / "convert_wide" / "timing.txt", columns=12)
+    time = columns[0] * 1e6
+    names = ("CLK", "RST_N", "RANGE", "DOUT9", "DOUT0", "DONE")
+    traces = dict(zip(names, columns[1::2]))
+    threshold = 0.5 * float(np.max(traces["CLK"]))
+    change = edges(time, traces["RANGE"], threshold, rising=False)[0]
+    done = edges(time, traces["DONE"], threshold)
+    capture = done[done > change][0]
+    earlier = done[done < change][-1]
+    shown = ("CLK", "RANGE", "DOUT9", "DOUT0", "DONE")
+    row = {name: 1.2 * (len(shown) - 1 - index) for index, name in enumerate(shown)}
+
+    figure, axes = plt.subplots(1, 2, figsize=(2 * SIZE[0], 1.3 * SIZE[1]), gridspec_kw={"width_ratios": [3, 2]})
+    windows = ((earlier - 0.3, capture + 2.1), (earlier - 0.17, earlier + 0.17))
+    for axis, (start, stop) in zip(axes, windows):
+        kept = (time >= start) & (time <= stop)
+        for name in shown:
+            axis.plot(time[kept], traces[name][kept] / (2.2 * threshold) + row[name], linewidth=0.7)
+            axis.text(start, row[name] + 0.3, name + " ", ha="right", va="center", fontsize=8)
+        axis.set_xlim(start, stop)
+        axis.set_ylim(-0.3, row["CLK"] + 1.3)
+        axis.set_yticks([])
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3, axis="x")
+
+    # RANGE taken at the falling edge of cycle 15, no DONE for the next conversion
+    whole = axes[0]
+    whole.axvline(capture, color="tab:red", linewidth=0.8)
+    whole.text(capture + 0.04, row["RANGE"] + 0.75, f"RANGE taken here: setup {setup_ns:g} ns, hold {hold_ns:g} ns",
+               fontsize=7, color="tab:red")
+    whole.text(capture + 2.0, row["DONE"] + 0.75, "first conversion in the new range: no DONE", ha="right",
+               fontsize=7)
+
+    # DOUT loads half a cycle ahead of DONE
+    zoom = axes[1]
+    clock = edges(time, traces["CLK"], threshold)
+    loaded = clock[clock < earlier][-1]
+    zoom.annotate("", xy=(loaded, row["DONE"] + 0.85), xytext=(earlier, row["DONE"] + 0.85),
+                  arrowprops={"arrowstyle": "<->", "linewidth": 0.7})
+    zoom.text(0.5 * (loaded + earlier), row["DONE"] + 0.9, f"DOUT to DONE {1e3 * (earlier - loaded):.1f} ns",
+              ha="center", va="bottom", fontsize=7)
+    whole.set_title("a DONE, RANGE changing mid-conversion, the last wide DONE, then none", fontsize=9)
+    zoom.set_title("cycle 15: DOUT loads at its rising edge, DONE at its falling one", fontsize=9)
+    figure.suptitle(f"Converter timing at 8 MHz, convert bench, transistors and logic ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "timing.png", dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-run", type=Path, required=True, help="a model bench's run folder")
     parser.add_argument("--cmp-noise-run", type=Path, required=True, help="a cmp_noise run folder")
     parser.add_argument("--linearity-run", type=Path, required=True, help="make linearity's folder")
+    parser.add_argument("--convert-run", type=Path, required=True, help="a convert bench's run folder")
+    parser.add_argument("--range-setup-ns", type=float, default=10.0)
+    parser.add_argument("--range-hold-ns", type=float, default=10.0)
     parser.add_argument("--label", default="tt", help="the run named in the titles")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
     spectrum_plot(arguments.model_run, arguments.out, arguments.label)
     linearity_plot(arguments.linearity_run, arguments.out)
     noise_plot(arguments.cmp_noise_run, arguments.out, arguments.label)
+    timing_plot(arguments.convert_run, arguments.out, arguments.label, arguments.range_setup_ns,
+                arguments.range_hold_ns)
 
 
 if __name__ == "__main__":

@@ -16,4 +16,6 @@
     .top_on, .latch_clk, .up, .dn, .up_dummy, .dn_dummy
   );
 
-  always #(HALF_PERIOD) clk = ~clk;
+  bit clock_held = 1'b0;  // CLK stays where it is while set
+
+  always #(HALF_PERIOD) if (!clock_held) clk = ~clk;

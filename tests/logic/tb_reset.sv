@@ -27,16 +27,40 @@ module tb_reset;
 
   always @(outputs) if (watching) sample();
 
-  initial begin
-    #1 rst_n = 1'b0;
-    #1 watching = 1;
-    sample();
-    repeat (4) @(posedge clk);
-    #20 rst_n = 1'b1;
-    repeat (16 * CONVERSIONS + 2) begin
+  task automatic run_cycles(input int count);
+    repeat (count) begin
       @(posedge clk) #1 sample();
       @(negedge clk) #1 sample();
     end
+  endtask
+
+  // STEPS
+  // A 10 ns power-up reset with no clock edge in it and RANGE = 1, then a reset
+  // in cycle 9 with RANGE = 0 and one in cycle 1 with RANGE = 1.
+  initial begin
+    range_sel = 1'b1;
+    #1 rst_n = 1'b0;
+    #1 watching = 1;
+    sample();
+    #9 rst_n = 1'b1;
+    run_cycles(16 * CONVERSIONS + 2);
+
+    range_sel = 1'b0;
+    @(negedge top_on);
+    run_cycles(5);
+    #30 rst_n = 1'b0;
+    run_cycles(3);
+    #80 rst_n = 1'b1;
+    run_cycles(16 * CONVERSIONS);
+
+    range_sel = 1'b1;
+    @(posedge top_on);
+    run_cycles(1);
+    #20 rst_n = 1'b0;
+    run_cycles(2);
+    #20 rst_n = 1'b1;
+    run_cycles(16 * CONVERSIONS);
+
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish(0);

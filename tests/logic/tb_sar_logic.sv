@@ -9,6 +9,7 @@ module tb_sar_logic;
   localparam real EDGE_NS     = 1.0;   // done follows its clock edge within this
   localparam real SETUP_NS    = 50.0;  // dout stable before done rises
   localparam real HOLD_NS     = 1000.0;  // and after it rises
+  localparam real STOP_NS     = 10000.0;  // each clock stop
 
   // DUT
   `include "sar_logic_harness.svh"
@@ -50,6 +51,7 @@ module tb_sar_logic;
 
   // REFERENCE SEQUENCE
   int       start_edges = -1;      // rising edges left before cycle 0
+  bit       range_taken;           // RANGE at the last capture edge
   bit       range_conv;            // range the logic should be using
   bit       range_prev;
   bit       first_conv;
@@ -83,6 +85,11 @@ module tb_sar_logic;
         && latch_clk === 1'b0 && done === 1'b0 && dout === 10'd0;
   endfunction
 
+  // RANGE is taken at the falling edge of cycle 15, and at the release edge
+  // while cycle 0 is still to come.
+  always @(negedge clk)
+    if (cycle == 15 || start_edges > 0) range_taken = range_sel;
+
   always @(posedge clk) begin
     comp_at_edge = comp;
     if (start_edges > 0) begin
@@ -94,9 +101,9 @@ module tb_sar_logic;
 
     if (cycle == 0) begin
       prev_valid   = expect_valid;
-      expect_valid = !first_conv && (range_sel == range_prev);
-      range_conv   = range_sel;
-      range_prev   = range_sel;
+      expect_valid = !first_conv && (range_taken == range_prev);
+      range_conv   = range_taken;
+      range_prev   = range_taken;
       first_conv   = 0;
     end else if (cycle == 5) begin
       expect_code  = 10'b10_0000_0000;
@@ -186,6 +193,30 @@ module tb_sar_logic;
     if (rst_n !== 1'bx) check(((up & dn) === 10'd0) && ((up_dummy & dn_dummy) === 1'b0), "up and dn never both high");
   end
 
+  // CLOCK STOPS
+  // No output may move while CLK is held.
+  wire [36:0] outputs = {dout, done, track_h, track_l, top_on, latch_clk,
+                         up, dn, up_dummy, dn_dummy};
+
+  always @(outputs)
+    if (clock_held) check(1'b0, "outputs hold while CLK is stopped");
+
+  task automatic stop_clock(input int target, input real delay, input string label);
+    bit [36:0] held;
+    wait_cycle(target);
+    #(delay);
+    held = outputs;
+    clock_held = 1'b1;
+    #(STOP_NS);
+    check(outputs === held, {label, ": outputs unchanged after 10 us"});
+    clock_held = 1'b0;
+  endtask
+
+  // Guards the stimulus itself, so it counts as no check.
+  task automatic expect_phase(input bit level, input string what);
+    if (clk !== level) $fatal(1, "testbench: %s", what);
+  endtask
+
   // STEPS
   task automatic wait_cycle(input int target);
     do @(cycle_start); while (cycle != target);
@@ -228,11 +259,11 @@ module tb_sar_logic;
     // every edge code in the 0.8 Vpp range
     foreach (codes[i]) convert(codes[i], 1, "0.8 Vpp");
 
-    // range changes during conversion and takes effect at cycle 0
+    // range changes during conversion and takes effect at the next one
     wait_cycle(8);
     range_sel = 1'b1;
-    wait_cycle(15);
-    check(range_conv == 0, "range change at cycle 8 ignored until cycle 0");
+    wait_done_edge();
+    check(done === 1'b1, "range change at cycle 8 keeps the conversion under way flagged");
     convert(650, 0, "first conversion after range change");
 
     foreach (codes[i]) convert(codes[i], 1, "1.6 Vpp");
@@ -250,19 +281,77 @@ module tb_sar_logic;
     // range change during track is not taken
     wait_cycle(2);
     range_sel = 1'b0;
+    wait_cycle(3);
+    check(track_l === 1'b0 && up === 10'b01_0000_0000 && dn === 10'b00_1111_1111,
+          "range change in cycle 2 leaves the 1.6 Vpp track pattern");
     wait_done_edge();
-    check(range_conv == 1 && done === 1'b1, "range change in cycle 2 waits for the next conversion");
+    check(done === 1'b1, "range change in cycle 2 waits for the next conversion");
     convert(101, 0, "first 0.8 Vpp conversion after the change");
     convert(102, 1, "second 0.8 Vpp conversion");
+
+    // range change 3 ns before the capture edge, at the falling edge of cycle 15
+    wait_cycle(15);
+    #(HALF_PERIOD - 5.0) range_sel = 1'b1;
+    wait_cycle(0);
+    check(track_l === 1'b0 && up === 10'b01_0000_0000, "change 3 ns before the capture edge is taken");
+    wait_done_edge();
+    check(done === 1'b0, "no done after a change 3 ns before the capture edge");
+
+    // and 3 ns after it, which waits one more conversion
+    #1 range_sel = 1'b0;
+    wait_cycle(0);
+    check(track_l === 1'b0 && up === 10'b01_0000_0000, "change 3 ns after the capture edge is not taken");
+    wait_done_edge();
+    check(done === 1'b1, "conversion after a late change is flagged");
+    wait_cycle(0);
+    check(track_l === 1'b1 && up === 10'd0 && dn === 10'd0, "late change taken one conversion later");
+    wait_done_edge();
+    check(done === 1'b0, "no done after the late change is taken");
+    convert(103, 1, "0.8 Vpp after the capture-edge cases");
+
+    // a 6 ns pulse across the capture edge gives one conversion in the other range
+    wait_cycle(15);
+    #(HALF_PERIOD - 5.0) range_sel = 1'b1;
+    #6 range_sel = 1'b0;
+    wait_cycle(0);
+    check(track_l === 1'b0 && up === 10'b01_0000_0000, "pulse across the capture edge is taken");
+    wait_done_edge();
+    check(done === 1'b0, "no done in the pulse's conversion");
+    wait_cycle(0);
+    check(track_l === 1'b1 && up === 10'd0, "0.8 Vpp again after the pulse");
+    wait_done_edge();
+    check(done === 1'b0, "no done in the conversion after the pulse");
+    convert(104, 1, "0.8 Vpp after the pulse");
 
     // asynchronous reset in the middle of a conversion, released with clk low
     wait_cycle(9);
     #30 rst_n = 1'b0;
     repeat (3) @(posedge clk);
     #80 rst_n = 1'b1;
-    check(clk === 1'b0, "release falls in the low phase");
+    expect_phase(1'b0, "release must fall in the low phase");
     convert(400, 0, "first conversion after second reset");
     convert(401, 1, "second conversion after second reset");
+
+    // reset in tracking with RANGE = 1, released with clk high
+    range_sel = 1'b1;
+    wait_cycle(2);
+    #20 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #20 rst_n = 1'b1;
+    expect_phase(1'b1, "release must fall in the high phase");
+    convert(900, 0, "first 1.6 Vpp conversion after third reset");
+    convert(901, 1, "second 1.6 Vpp conversion after third reset");
+
+    // CLK held high in tracking and low with the latch strobed
+    input_code = 333.5;
+    stop_clock(2, 10.0, "clock stop in tracking");
+    wait_done_edge();
+    check(done === 1'b1 && last_code === 10'd333, "code across the tracking stop");
+    input_code = 610.5;
+    stop_clock(9, HALF_PERIOD + 10.0, "clock stop mid-conversion");
+    wait_done_edge();
+    check(done === 1'b1 && last_code === 10'd610, "code across the mid-conversion stop");
+    convert(611, 1, "conversion after the clock stops");
 
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);

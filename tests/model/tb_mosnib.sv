@@ -20,8 +20,9 @@ module tb_mosnib;
   real  dc_level = 0.0;
   real  amplitude = 0.0;
   real  frequency = 0.0;                      // Hz
+  bit   clock_held = 1'b0;                    // CLK stays where it is while set
 
-  always #(PERIOD / 2.0) clk = ~clk;
+  always #(PERIOD / 2.0) if (!clock_held) clk = ~clk;
 
   // Rising edges fall on whole nanoseconds, so a coherent sine is exact at every
   // sampling edge.
@@ -95,7 +96,7 @@ module tb_mosnib;
   int   conversion = -1;
   event cycle_start;
 
-  bit  conv_range   [MAX_CONVERSIONS];        // RANGE at the edge that starts cycle 0
+  bit  conv_range   [MAX_CONVERSIONS];        // RANGE at the capture edge before cycle 0
   bit  conv_first   [MAX_CONVERSIONS];        // first conversion after reset
   bit  conv_aborted [MAX_CONVERSIONS];
   bit  conv_done    [MAX_CONVERSIONS];
@@ -116,6 +117,13 @@ module tb_mosnib;
   always @(negedge clk)
     if (rst_n) armed = 1'b1;
 
+  // RANGE is taken at the falling edge of cycle 15, and at every falling edge
+  // until the first cycle 0 after reset.
+  bit range_taken = 1'b0;
+
+  always @(negedge clk)
+    if (!running || cycle == 15) range_taken = range_sel;
+
   always @(posedge clk) begin
     if (running)
       cycle = (cycle + 1) % 16;
@@ -131,7 +139,7 @@ module tb_mosnib;
         $display("FAIL more than %0d conversions", MAX_CONVERSIONS);
         $finish;
       end
-      conv_range[conversion] = range_sel;
+      conv_range[conversion] = range_taken;
       conv_first[conversion] = restarted;
       restarted = 1'b0;
     end
@@ -239,6 +247,15 @@ module tb_mosnib;
     repeat (count) to_boundary();
   endtask
 
+  // The boundary lies after the edge that takes RANGE, so a new range waits one
+  // conversion.
+  task automatic set_range(bit wide);
+    if (range_sel != wide) begin
+      range_sel = wide;
+      hold(1);
+    end
+  endtask
+
   task automatic reset_release();
     repeat (3) @(posedge clk);
     #30 rst_n = 1'b1;                         // while clk is high
@@ -246,7 +263,7 @@ module tb_mosnib;
 
   // Sets RANGE and a DC input at a boundary and holds them for two conversions.
   task automatic dc_point(bit wide, real level);
-    range_sel = wide;
+    set_range(wide);
     dc_level = level;
     amplitude = 0.0;
     stimulus_dc = 1'b1;
@@ -300,10 +317,12 @@ module tb_mosnib;
       range_change_at(0, 3.0);                // just after the edge that starts cycle 0
       range_change_at(1, 40.0);
       range_change_at(8, 30.0);
+      range_change_at(15, PERIOD / 2.0 - 5.0);  // just before the capture edge
+      range_change_at(15, PERIOD / 2.0 + 5.0);  // just after it
       range_change_at(15, PERIOD - 5.0);      // just before cycle 0
     end
 
-    // away and back within one conversion, so the pin never changes at cycle 0
+    // away and back within one conversion, so the pin never changes at a capture edge
     wait_cycle(2);
     #10 range_sel = ~range_sel;
     wait_cycle(12);
@@ -311,10 +330,10 @@ module tb_mosnib;
     to_boundary();
     hold(1);
 
-    // a pulse across the edge that starts cycle 0: one conversion in the other range
-    range_sel = ~range_sel;
-    wait_cycle(0);
-    #3 range_sel = ~range_sel;
+    // a pulse across the capture edge: one conversion in the other range
+    wait_cycle(15);
+    #(PERIOD / 2.0 - 3.0) range_sel = ~range_sel;
+    #6 range_sel = ~range_sel;
     to_boundary();
     hold(2);
   endtask
@@ -328,6 +347,34 @@ module tb_mosnib;
     hold(2);
   endtask
 
+  // CLOCK STOPS
+  // CLK is held for 10 us in the high phase of cycle 2, while the plates track, and
+  // in the low phase of cycle 9, with the latch strobed. No logic output may move
+  // while it is held.
+  localparam real STOP_NS = 10_000.0;
+  real clock_stopped = 0.0;
+
+  always @(dout or done or track_h or track_l or top_on or latch_clk or up or dn or up_dummy
+           or dn_dummy)
+    if (clock_held) check(1'b0, $sformatf("logic output moved %.1f ns into a clock stop",
+                                          $realtime - clock_stopped));
+
+  task automatic clock_stop_at(int k, real delay);
+    wait_cycle(k);
+    #delay;
+    clock_held = 1'b1;
+    clock_stopped = $realtime;
+    #STOP_NS clock_held = 1'b0;
+    to_boundary();
+    hold(1);
+  endtask
+
+  task automatic clock_stops();
+    dc_point(1'b0, 0.1234);
+    clock_stop_at(2, 10.0);
+    clock_stop_at(9, PERIOD / 2.0 + 10.0);
+  endtask
+
   // COHERENT SINES
   string out_dir = "build/model";
 
@@ -336,7 +383,7 @@ module tb_mosnib;
     int    file;
     string path = $sformatf("%s/codes_%s.txt", out_dir, range_name(wide));
 
-    range_sel = wide;
+    set_range(wide);
     stimulus_dc = 1'b0;
     stimulus_sine = 1'b1;
     dc_level = 0.0;
@@ -364,9 +411,14 @@ module tb_mosnib;
   endtask
 
   // POINTS FROM A FILE
+  // A line holds the range, the input and, if wanted, a code. Each output line adds
+  // the model's code and its top plates in the last cycle with the drivers at the
+  // given code (the model's own without one) and at one code above.
   task automatic points(string points_path, string codes_path);
-    int  source, sink, wide;
-    real level;
+    int         source, sink, wide, given, code;
+    real        level;
+    string      line;
+    logic [9:0] at;
 
     source = $fopen(points_path, "r");
     check(source != 0, $sformatf("cannot read %s", points_path));
@@ -374,11 +426,16 @@ module tb_mosnib;
     check(sink != 0, $sformatf("cannot write %s", codes_path));
     if (source == 0 || sink == 0) return;
 
-    while ($fscanf(source, "%d %f", wide, level) == 2) begin
+    while ($fgets(line, source) > 0) begin
+      if ($sscanf(line, "%d %f", wide, level) != 2) continue;
+      if ($sscanf(line, "%d %f %d", wide, level, given) != 3) given = -1;
       dc_point(wide != 0, level);
       check(conv_done[conversion],
             $sformatf("no DONE-flagged code for %s range, %.6f V", range_name(wide != 0), level));
-      $fdisplay(sink, "%0d %.9f %0d", wide, level, conv_done[conversion] ? conv_code[conversion] : -1);
+      code = conv_done[conversion] ? conv_code[conversion] : -1;
+      at = 10'((given >= 0) ? given : code);
+      $fdisplay(sink, "%0d %.9f %0d %.9e %.9e", wide, level, code, analog.top_plate_at(at),
+                analog.top_plate_at((at == 10'd1023) ? at : at + 10'd1));
     end
     $fclose(source);
     $fclose(sink);
@@ -403,6 +460,7 @@ module tb_mosnib;
         dc_points();
         range_changes();
         reset_in_conversion();
+        clock_stops();
         dc_point(1'b1, -0.2345);
         sine(1'b0);
         sine(1'b1);

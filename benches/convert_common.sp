@@ -1,4 +1,3 @@
-mosnib convert: whole converter from power-up, 8 DC points a range
 .include cells/mosnib.sp
 
 * SUPPLY AND REFERENCES
@@ -20,30 +19,7 @@ vclk clk_src 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 5.59u 0 5.5905u {vdd})
 rrst rst_src rst_n 50
-* wide range for points 0 to 7, narrow from the middle of conversion 15
-vrange range_src 0 pwl(0 {vdd} 36.75u {vdd} 36.7505u 0)
 rrange range_src range 50
-
-* DC POINTS
-* Each point is held for two conversions and changes at cycle 8 of the second,
-* well away from the track phase whatever cycle the first conversion starts at.
-* Each point lies a fraction of an LSB above the transition into its code, and
-* every DOUT bit is 0 at some point of a range and 1 at another.
-.param lsbw={1.6/1024} lsbn={0.8/1024}
-.param w0={(952.3-512)*lsbw} w1={(72.6-512)*lsbw} w2={(719.1-512)*lsbw} w3={(350.9-512)*lsbw}
-.param w4={(838.4-512)*lsbw} w5={(197.7-512)*lsbw} w6={(563.2-512)*lsbw} w7={(470.8-512)*lsbw}
-.param n0={(896.7-512)*lsbn} n1={(106.2-512)*lsbn} n2={(655.4-512)*lsbn} n3={(391.6-512)*lsbn}
-.param n4={(787.1-512)*lsbn} n5={(227.8-512)*lsbn} n6={(553.3-512)*lsbn} n7={(470.9-512)*lsbn}
-.param t0=4.75u ramp=50n
-vdiff diff 0 pwl(
-+ 0 {w0} {t0+4u} {w0} {t0+4u+ramp} {w1} {t0+8u} {w1} {t0+8u+ramp} {w2}
-+ {t0+12u} {w2} {t0+12u+ramp} {w3} {t0+16u} {w3} {t0+16u+ramp} {w4}
-+ {t0+20u} {w4} {t0+20u+ramp} {w5} {t0+24u} {w5} {t0+24u+ramp} {w6}
-+ {t0+28u} {w6} {t0+28u+ramp} {w7} {t0+32u} {w7} {t0+32u+ramp} {n0}
-+ {t0+36u} {n0} {t0+36u+ramp} {n1} {t0+40u} {n1} {t0+40u+ramp} {n2}
-+ {t0+44u} {n2} {t0+44u+ramp} {n3} {t0+48u} {n3} {t0+48u+ramp} {n4}
-+ {t0+52u} {n4} {t0+52u+ramp} {n5} {t0+56u} {n5} {t0+56u+ramp} {n6}
-+ {t0+60u} {n6} {t0+60u+ramp} {n7})
 
 * INPUT SOURCES, 100 OHM A SIDE
 vcm cm 0 {vcmi}
@@ -74,9 +50,9 @@ cdone done 0 5f
 
 .control
 set num_threads=1
-save v(done) v(range) v(diff) v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ i(vrefp_src) i(vrefn_src)
-tran 31.25n 70.2u
+save v(clk) v(rst_n) v(done) v(range) v(diff) v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xdut.top_p) v(xdut.top_n) i(vrefp_src) i(vrefn_src)
+tran 31.25n $&tstop
 
 * REFERENCE CURRENTS
 * Positive when the pin sinks, that is when current flows into the source.
@@ -114,8 +90,19 @@ echo "vrefp_sink_reset_ua = $&vrefp_sink_reset_ua"
 echo "vrefp_sink_conv_ua = $&vrefp_sink_conv_ua"
 echo "vrefn_sink_reset_ua = $&vrefn_sink_reset_ua"
 echo "vrefn_sink_conv_ua = $&vrefn_sink_conv_ua"
+let conv_window_us = (tdone_last - tdone_first) * 1e6
+echo "conv_window_us = $&conv_window_us"
 
+* CLK, RST_N, RANGE, DOUT and DONE at the simulator's own steps, for the timing plot
+if timing eq 1
+  wrdata timing.txt v(clk) v(rst_n) v(range) v(d9) v(d0) v(done)
+end
+
+* The top plates are read 30 ns after DONE rises, so both neighbouring points of
+* the 31.25 ns grid lie on settled plates, before the next track.
 linearize v(done) v(range) v(diff) v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xdut.top_p) v(xdut.top_n)
 wrdata convert.txt v(done) v(range) v(diff) v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xdut.top_p) v(xdut.top_n)
 .endc
 .end

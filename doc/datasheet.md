@@ -19,27 +19,27 @@ SystemVerilog model whose parameters are simulated at each corner (see Sources).
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | VREFP, VREFN | analog in | 1.1 V and 0.7 V (0.4 V differential around 0.9 V); see Reference requirements |
-| VINP, VINN | analog in | differential input, common mode 0.9 V ± 50 mV, full scale 0.8 Vpp or 1.6 Vpp differential |
-| CLK | digital in | 8 MHz, 16 cycles a conversion, both edges used |
-| RST_N | digital in | asynchronous reset, active low |
-| RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; sampled at the rising edge that starts cycle 0 |
-| DOUT[9:0] | digital out | offset binary code (512 at zero input), registered |
-| DONE | digital out | one-cycle pulse marking a valid DOUT |
+| VINP, VINN | analog in | differential input, common mode 0.9 V ± 50 mV, full scale 0.8 Vpp or 1.6 Vpp differential; 9.7 pF a side while tracking in the 0.8 Vpp range, 4.8 pF in the 1.6 Vpp range (see Input) |
+| CLK | digital in | 8 MHz, duty cycle 45 to 55 %, 16 cycles a conversion, both edges used |
+| RST_N | digital in | asynchronous reset, active low; release 10 ns from a CLK falling edge; see Power-up |
+| RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; taken at the falling edge of cycle 15 for the next conversion, setup and hold 10 ns |
+| DOUT[9:0] | digital out | offset binary code (512 at zero input), registered, timed into 10 fF |
+| DONE | digital out | one-cycle pulse marking a valid DOUT, timed into 10 fF |
 
 ## Timing
 
 A conversion takes cycles 0 to 15. The input is tracked in cycles 0 to 3, and the charge is held
 when the top-plate switch opens at the rising edge that starts cycle 4. This instant is the sampling
-instant. Ten bits are decided at the falling edges of cycles 5 to 14, and DOUT loads all ten at the
-rising edge that starts cycle 15.
+instant. Ten bits are decided at the falling edges of cycles 5 to 14, DOUT loads all ten at the
+rising edge that starts cycle 15, and DONE rises at the falling edge of cycle 15. RANGE is taken at
+that same falling edge and applies to the next conversion, so a receiver that changes RANGE after
+seeing DONE gets the new range one conversion later, and that conversion raises no DONE.
 
-```
-CLK         _|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__ ... __|‾‾|__|‾‾|__
-cycle          14  |  15  |   0  |   1  |        |  14 |  15  |
-DOUT        ==== N-1 ==X============== N ==========================X== N+1
-DONE        ____________|‾‾‾‾‾‾|________________ ... _______________|‾‾‾‾
-                    ->| ts |<-           th (until DOUT changes)
-```
+![Timing from the convert bench](timing.png)
+
+doc/timing.png is drawn from the wide convert deck (transistors, with the real logic co-simulated)
+around its change to the narrow range. It marks the RANGE capture edge and the time from DOUT
+loading to DONE rising.
 
 | parameter | value | note |
 |---|---|---|
@@ -47,13 +47,25 @@ DONE        ____________|‾‾‾‾‾‾|________________ ... _______________
 | latency | 11.5 cycles from the sampling instant to DONE's rising edge | |
 | DONE rising | falling edge of cycle 15 | |
 | DONE falling | falling edge of cycle 0 | high for exactly one cycle |
-| setup of DOUT before DONE rises (ts) | 62.5 ns at 8 MHz (half a cycle) | capture DOUT on DONE's rising edge |
-| hold of DOUT after DONE rises (th) | 1937.5 ns at 8 MHz (15.5 cycles) | |
+| setup of DOUT before DONE rises | half a cycle, 62.5 ns at 8 MHz and 50 % duty | capture DOUT on DONE's rising edge |
+| hold of DOUT after DONE rises | 15.5 cycles, 1937.5 ns at 8 MHz | |
+| RANGE setup and hold to the falling edge of cycle 15 | 10 ns, 10 ns | |
+| RST_N release to a CLK falling edge | 10 ns setup, 10 ns hold | assertion is asynchronous |
+| CLK duty cycle | 45 to 55 % | the logic is timed with 6.25 ns lost between opposite edges |
+| DOUT and DONE load | at most 10 fF | timed by the flow at both corners |
 | first conversion after reset or a RANGE change | no DONE | the bootstrap capacitors may not be charged |
 
-The logic bench checks each of these on the real logic driving the model (at least 60 ns of setup,
-at least 15 cycles of hold, one-cycle DONE, and the DONE rules after reset and after RANGE changes
-made at several phases of a conversion).
+The logic bench checks these on the real logic driving the model: at least 60 ns of DOUT setup, at
+least 15 cycles of hold, a one-cycle DONE, the DONE rules after reset and after RANGE changes at
+several phases of a conversion (5 ns either side of the capture edge among them), and CLK held for
+10 us in tracking and in the middle of a conversion with no output moving.
+
+## Power-up
+
+Assert RST_N while VDD and the references come up, with VREFP never ahead of VDD. Every convert
+run ramps VDD and the references together in 1 us and releases RST_N 4.6 us after the ramp, by
+which time the bias has settled at every corner; a shorter wait is not characterized. The logic
+alone needs only a 10 ns RST_N pulse with no CLK edge (reset test, RTL and gate level).
 
 ## Reference requirements
 
@@ -70,9 +82,24 @@ made at several phases of a conversion).
 The VREFP source must therefore sink a few uA as well as supply the DAC's charge. Through 10 Ohm the
 replica's return moves VREFP by at most 70 uV, a gain error of 0.09 LSB.
 
-The inputs see the sampling groups through the input legs while tracking: 9.5 pF a side in the
-0.8 Vpp range and 4.7 pF a side in the 1.6 Vpp range, with 100 Ohm a side in every bench. The
-sampling instant is the rising edge that starts cycle 4.
+## Input
+
+While tracking, each input sees its sampling groups through the bootstrapped input legs. The
+charge that the bottom plates bring from the last conversion is kicked back into the source at the
+start of track. The figures come from `make input-charge` (the converter on transistors at tt, with
+100 Ohm a side, run of «COMMIT») and `make source-resistance` (the sampler bench's drive at tt with a
+larger source resistance, run of «COMMIT»).
+
+| parameter | 0.8 Vpp range | 1.6 Vpp range |
+|---|---|---|
+| input capacitance a side while tracking, from a 10 mV step | 9.71 pF | 4.82 pF |
+| charge drawn from each input over a track phase, at 0 and ±90 % of full scale | 0.27 to 0.28 pC | up to 1.12 pC |
+| peak current into each input at the start of track, 100 Ohm a side | 0.73 mA | 0.70 mA |
+| tracking window | 500 ns (cycles 0 to 3 at 8 MHz) | 500 ns |
+«SOURCE_ROWS»
+
+The charge is drawn in the first few nanoseconds of the track phase, so a driver must settle it,
+together with the signal, within the 500 ns window. «SOURCE_TEXT»
 
 ## Characteristics
 
