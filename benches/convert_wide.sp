@@ -1,15 +1,17 @@
 mosnib convert, wide range: from power-up, 8 DC points, then a change to the narrow range
 
 * RANGE
-* Wide from reset, narrow from the middle of conversion 15, so conversion 16 is
-* the first after a range change and must not raise DONE.
+* Wide from reset, narrow from the middle of conversion 8, so conversion 9 is the
+* first after a range change and must not raise DONE.
 .csparam timing=1
-.csparam tstop=39.7u
-vrange range_src 0 pwl(0 {vdd} 36.75u {vdd} 36.7505u 0)
+.csparam tstop=25.7u
+vrange range_src 0 pwl(0 {vdd} 22.75u {vdd} 22.7505u 0)
 
 * DC POINTS
-* Each point is held for two conversions and changes at cycle 8 of the second,
-* well away from the track phase whatever cycle the first conversion starts at.
+* Conversion 0 raises no DONE, so the first point is held for conversions 0 and 1,
+* and every later point for one conversion. Each changes at cycle 8 of the
+* conversion before its own, well away from the track phase, so every conversion
+* but the first tracks from the code of another point, as in normal use.
 * Each point lies a fraction of an LSB above the transition into its code, and
 * every DOUT bit is 0 at some point of a range and 1 at another.
 .param lsbw={1.6/1024}
@@ -17,9 +19,9 @@ vrange range_src 0 pwl(0 {vdd} 36.75u {vdd} 36.7505u 0)
 .param w4={(838.4-512)*lsbw} w5={(197.7-512)*lsbw} w6={(563.2-512)*lsbw} w7={(470.8-512)*lsbw}
 .param t0=4.75u ramp=50n
 vdiff diff 0 pwl(
-+ 0 {w0} {t0+4u} {w0} {t0+4u+ramp} {w1} {t0+8u} {w1} {t0+8u+ramp} {w2}
-+ {t0+12u} {w2} {t0+12u+ramp} {w3} {t0+16u} {w3} {t0+16u+ramp} {w4}
-+ {t0+20u} {w4} {t0+20u+ramp} {w5} {t0+24u} {w5} {t0+24u+ramp} {w6}
-+ {t0+28u} {w6} {t0+28u+ramp} {w7})
++ 0 {w0} {t0+4u} {w0} {t0+4u+ramp} {w1} {t0+6u} {w1} {t0+6u+ramp} {w2}
++ {t0+8u} {w2} {t0+8u+ramp} {w3} {t0+10u} {w3} {t0+10u+ramp} {w4}
++ {t0+12u} {w4} {t0+12u+ramp} {w5} {t0+14u} {w5} {t0+14u+ramp} {w6}
++ {t0+16u} {w6} {t0+16u+ramp} {w7})
 
 .include benches/convert_common.sp

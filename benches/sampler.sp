@@ -9,7 +9,9 @@ vinn_src inn_src 0 sin({vcmi} {-vpp/4} {fin})
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
-.options reltol=1e-5
+* reltol = 1e-4 leaves the integration floor near 118 dB, 50 dB beyond the limit,
+* at 60 % of the time that 1e-5 takes.
+.options reltol=1e-4
 .control
 set num_threads=1
 save v(top_p) v(top_n)

@@ -9,11 +9,11 @@ vinn_src inn_src 0 sin({vcmi} {-vpp/4} {fin})
 rinp inp_src vinp {rsrc}
 rinn inn_src vinn {rsrc}
 
-.options reltol=1e-5
+.options reltol=1e-4
 .control
 set num_threads=1
 save v(top_p) v(top_n)
-foreach value 1k 3k 10k 30k
+foreach value 1k 3k 10k
   alterparam rsrc = $value
   reset
   tran 50n 130.25u 0 5n

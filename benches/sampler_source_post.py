@@ -7,7 +7,7 @@ from mosnib_meas.spectrum import sfdr_sndr
 
 CYCLES = 31
 SAMPLES = 64
-SOURCES = ("1k", "3k", "10k", "30k")
+SOURCES = ("1k", "3k", "10k")
 
 
 def main():

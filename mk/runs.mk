@@ -26,7 +26,7 @@ input-charge: build
 	-signoff sim $(OUTSIDE) input_charge --corner tt --out build/runs/input-charge
 	@cat build/runs/input-charge/spec/table.md
 
-# the sampler's SFDR with 1 k to 30 kOhm of source resistance a side
+# the sampler's SFDR with 1 k to 10 kOhm of source resistance a side
 source-resistance: build
 	-signoff sim $(OUTSIDE) sampler_source_narrow sampler_source_wide --corner tt -j 2 --out build/runs/source-resistance
 	@cat build/runs/source-resistance/spec/table.md

@@ -88,11 +88,11 @@ ss_cold only (33.97 dB), not 5 dB under the limit at every corner as the design 
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | VREFP, VREFN | analog in | 1.1 V and 0.7 V, each from a source of at most 10 Ohm with 1 nF at the pin; VREFP must not lead VDD at power-up, and its source must sink the bias block's cascode-gate current (4.5 uA at typical, 3 to 7 uA over corners under reset) while also supplying the DAC's charge, so its net DC current while converting runs from 0.5 uA sourced to 3.6 uA sunk |
-| VINP, VINN | analog in | differential input, common mode 0.9 V +- 50 mV |
-| CLK | digital in | 8 MHz, 16 cycles a conversion |
-| RST_N | digital in | asynchronous reset, active low |
-| RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; taken at the start of each conversion |
-| DOUT[9:0] | digital out | offset binary code, registered |
+| VINP, VINN | analog in | differential input, common mode 0.9 V +- 50 mV; 9.7 pF a side while tracking at 0.8 Vpp, 4.8 pF at 1.6 Vpp (datasheet, Input) |
+| CLK | digital in | 8 MHz, duty cycle 45 to 55 %, 16 cycles a conversion |
+| RST_N | digital in | asynchronous reset, active low; release 10 ns from a CLK falling edge; held low 4.6 us after power-up in every convert run |
+| RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; taken at the falling edge of cycle 15 (setup and hold 10 ns) for the next conversion |
+| DOUT[9:0] | digital out | offset binary code, registered, timed into 10 fF |
 | DONE | digital out | rises at the falling edge of cycle 15, half a cycle (62.5 ns) after DOUT changes, and falls at the falling edge of cycle 0; after each conversion except the first after reset or a RANGE change. Capture DOUT on DONE's rising edge: it is stable 62.5 ns before and 1.94 us after |
 
 ## Use
@@ -102,7 +102,8 @@ Two commands, from the repository root:
 - `make convert` builds the logic and the comparator's layout, converts 8 DC points in each range
   at the typical corner on the extracted comparator, and prints the codes, the error of each after
   a gain and offset fit, the DONE count, the reference pins' currents and the model's codes on the
-  same points (about 13 minutes).
+  same points, and the largest difference between the top-plate residues of the transistors and
+  of the model (about 20 minutes on this machine, its two transient decks side by side).
 - `make test` builds the same and the model, and runs the project's tests (measurements on known
   signals, the logic testbenches, the model, the reset test, the hand e_n against `.noise`).
 
@@ -110,7 +111,8 @@ Two commands, from the repository root:
 then `signoff run` on each configuration in signoff/, and prints the open items in `signoff/pending`.
 `make layout-png` redraws doc/comparator_layout.png from the built GDS (with `$PYTHON_EXE`, which
 has the klayout module). The runs outside CI are `make crossings`, `make crossings-convert`,
-`make sampler-comparator`, `make mismatch` and `make linearity`; they write under build/runs/.
+`make sampler-comparator`, `make mismatch`, `make linearity`, `make input-charge`,
+`make source-resistance` and `make model-slips` (after `make convert`); they write under build/runs/.
 `make flow` runs the stock flow on the logic (build/flow), and `make model-test` the model's
 testbench. `python3 tools/plot_datasheet.py` redraws the datasheet's curves from the run folders
 that it is given (it needs matplotlib, from requirements-plots.txt).
@@ -140,5 +142,5 @@ that it is given (it needs matplotlib, from requirements-plots.txt).
 | signoff/ | the locked limits, the two configurations and the pending list |
 | runs/ | the configuration of the runs outside CI |
 | mk/ | make rules for the logic, the layout, the model, the flow and the runs outside CI |
-| tools/ | the DAC netlist generator, the logic power script, the linearity run, the plots |
+| tools/ | the DAC netlist generator, the logic power script, the linearity run, the model's slips on a convert run, the plots |
 | doc/ | datasheet, design review, design notes and plots |
