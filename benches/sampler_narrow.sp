@@ -9,7 +9,7 @@ vinn_src inn_src 0 sin({vcmi} {-vpp/4} {fin})
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
-* reltol = 1e-4 leaves the integration floor near 118 dB, 50 dB beyond the limit,
+* reltol = 1e-4 keeps the integration floor above 100 dB, over 30 dB beyond the limit,
 * at 60 % of the time that 1e-5 takes.
 .options reltol=1e-4
 .control

@@ -30,7 +30,7 @@ and where it stands.
      - high
      - A 40 fF MIM capacitor on each preamp output sets R C_L = 1 ns.
      - cmp_noise at every corner, printing cl_ff; cmp_delay at ss_cold
-     - yes, met on the extraction (167.4 uV at ff_hot, C_L 66 to 77 fF)
+     - yes, met on the extraction (162.1 uV at ff_hot, C_L 71 to 80 fF, .ci/run of 217ffe3)
    * - R3
      - With a cascode gate that tracks the pair's Vgs, the input pair leaves saturation at ss_cold with
        Vcmi = 0.85 V and at ff_hot.
@@ -50,7 +50,7 @@ and where it stands.
      - medium
      - DONE after every conversion.
      - logic testbench, three conversions of one input; convert row done_pulses
-     - yes, passes (30 pulses at every corner)
+     - yes, passes (16 pulses in the 19 conversions of the two convert decks at every corner)
    * - R6
      - The boosted gate reaches about 3.2 V at 1.89 V with a 1.35 V input, while the bottom plate can
        still sit at VREFN, so gate-drain is near 2.4 V.
@@ -93,7 +93,7 @@ and where it stands.
      - The sampler bench runs in the 0.8 Vpp range too, at every corner. The model must take each
        range's own distortion.
      - sampler_narrow row sfdr_sampler_narrow at every corner; the model is not built
-     - sampler_narrow yes, met at every corner («S1»); the model takes each range's own gain and
+     - sampler_narrow yes, met at every corner (102.7 dB at tt, the lowest, and 118.2 dB at ff_hot, at reltol 1e-4); the model takes each range's own gain and
        harmonics from its tone decks
    * - S2
      - A fast supply ramp can couple enough current through the mirror's gate capacitance to start a
@@ -103,7 +103,7 @@ and where it stands.
        from 1.
      - startup (bias_startup) at every corner; the planted fault bias_no_startup removes the
        start-up device and must fail it
-     - yes, met («S2»). With the start-up device removed the row fails at ss_cold on
+     - yes, met (1.00001 at ss_cold). With the start-up device removed the row fails at ss_cold on
        the fast ramp (tail ratio 4e-5); the slow ramp and the faster corners read 1, because leakage
        starts the core within 10 ms, so the two ramps are both needed
 
@@ -135,7 +135,7 @@ flow and the CI budget.
        included.
      - convert rows dc_error_narrow, dc_error_wide and converts_at_typical at every corner; one run
        outside CI with the drivers of bits 0 and 1 swapped
-     - yes, met on the extraction («V1»). A swap of the drivers of bits 0 and 1 cannot give more
+     - yes, met on the extraction (0.297 LSB (1.6 Vpp) and 0.396 LSB (0.8 Vpp) at every corner). A swap of the drivers of bits 0 and 1 cannot give more
        than 1.5 LSB on any set of points, because it only removes codes 4k + 1 and moves a point by
        one code at most; its run read 0.71 LSB (0.8 Vpp) and 1.07 LSB (1.6 Vpp), so the row cannot
        catch it. A swap of bits 1 and 2 reads 2.02 and 2.07 LSB and is caught. Both swap runs, and the
@@ -179,13 +179,13 @@ flow and the CI budget.
      - low
      - The fit also reports the gain error against the stated LSB.
      - DC-fit tests with gains of 2 and 0.5; convert prints each range's gain error
-     - yes, tests pass; convert reads gain errors of 0.04 % and 0 %
+     - yes, tests pass; convert reads gain errors of 0.06 % and 0.01 % (217ffe3)
    * - V7
      - preamp.sp carried the plan's 145 uV.
      - low
      - Its comments carry the measured budget and the kit's noise factor.
      - reading preamp.sp
-     - yes, preamp.sp carries the extracted budget (146.6 uV at tt, 15.9 % flicker) and the factor 1.65 x 4kT gm
+     - yes, preamp.sp carries the kit's factor, 1.65 x 4kT gm, and points to the measured budget in the design notes
    * - V8
      - VREFP sinks the bias replica's current, 3 to 7 uA, which a reference that cannot sink would not
        take.
@@ -193,7 +193,7 @@ flow and the CI budget.
      - The datasheet states the sink current; the convert bench prints the net DC current of both
        pins under reset and converting.
      - convert rows vrefp_sink_reset and vrefp_sink_conv at every corner
-     - yes, met: 3.16 to 6.17 uA under reset; -0.49 to 3.65 uA converting (the pin sources 0.49 uA at ss_cold); the README states both
+     - yes, met: 3.16 to 6.17 uA under reset; -0.60 to 3.58 uA converting (the pin sources 0.60 uA at ss_cold), .ci/run of 217ffe3; the README states both
    * - P1
      - Once the comparator is drawn, signoff renumbers its devices and splits them into fingers, so
        the per-device noise vectors and @m probes of cmp_noise and preamp_op void their runs.
@@ -201,7 +201,7 @@ flow and the CI budget.
      - Benches on the comparator read ports, its own nets and the total output noise. The flicker
        share comes from a fit of the output spectrum. preamp_op instantiates the preamp schematic.
      - cmp_noise, cmp_delay and cmp_offset on the extraction at every corner; the spectrum-fit test
-     - yes, met on the extraction: 167.4 uV, 1.80 ns, 2.34 mV at the worst corners; the fit's flicker share agrees with the former per-device sum within 0.1 point at tt on the schematic
+     - yes, met on the extraction: 162.1 uV, 2.01 ns, 2.29 mV at the worst corners (.ci/run of 217ffe3); the fit's flicker share agrees with the former per-device sum within 0.1 point at tt on the schematic
    * - P2
      - A fault planted in preamp.sp would not reach the extraction, and even on the schematic it left
        sndr_narrow above 55 dB at ff_hot.
@@ -209,7 +209,7 @@ flow and the CI budget.
      - The model's fault goes into a block that stays schematic (the bootstrap capacitor at a tenth
        of its size), shown first to drop sndr_narrow 5 dB under its limit at every corner.
      - signoff's fault run bootgate_small_boost_cap on sndr_narrow
-     - partly: the fault is caught (33.97 dB at ss_cold, .ci/run on a clean clone of eaa3873), but the schematic run leaves 59.47 dB at tt and 58.99 dB at ff_hot, so the every-corner margin is not met; four more slips were tried and none distorts at ff_hot (design notes, Model); listed in signoff/pending
+     - partly: the fault is caught (33.98 dB at ss_cold, .ci/run on a clean clone of 217ffe3), but the other two corners read up to 59.62 dB, so the every-corner margin is not met; four more slips and a preamp gain slip were tried, and none gives the margin (design notes, Model); listed in signoff/pending
    * - P3
      - A command bench's own decks get no $ROOT and no link to the co-simulation image, and its
        netlist holds only the cells that it lists.
@@ -218,7 +218,7 @@ flow and the CI budget.
        filled in and link the image themselves, and fail unless the comparator in their netlist is
        the extraction.
      - convert and model at every corner; tests of the deck writer and of the extraction check
-     - yes, both ran at every corner in .ci/run on a clean clone of eaa3873 on the extracted comparator (model_agreement 1 LSB, sndr_narrow 58.97 dB worst)
+     - yes, both ran at every corner in .ci/run on a clean clone of 217ffe3 on the extracted comparator (model_agreement 0 LSB, sndr_narrow 59.17 dB worst)
    * - P4
      - Convert on the extraction, the model's sampler runs, the comparator's configuration and the
        faults came to about 38 minutes on the critical path.
@@ -226,13 +226,13 @@ flow and the CI budget.
      - Harmonic coefficients from a 16-sample tone, convert's model from DC runs only, the flow on
        one core, and a table of timed benches in the design notes.
      - .ci/run timed on a clean clone
-     - yes, .ci/run on a clean clone of eaa3873 took 19.0 minutes on 8 cores, bound by convert at ss_cold (12.5 minutes); the model bench takes 3.2 minutes a corner and the flow 3.5 minutes (design notes, timed benches)
+     - superseded by W14: .ci/run on a clean clone of eaa3873 took 19.0 minutes on 8 cores of a faster machine; the run of 217ffe3 and the table of timed benches are in the design notes
    * - P5
      - The latch's noise has no ngspice measurement.
      - low
      - The model adds it as a stated hand estimate.
      - the SNDR rows' wording, the model's parameter sigma_latch, the model bench's printed latch_noise_estimate_uv
-     - yes, 80 uV at every corner, stated as a hand estimate in the model, the bench, the README and the datasheet
+     - yes, stated as a hand estimate in the model, the bench, the README and the datasheet; since W8 it is the latch's own 0.69 mV, derived in the design notes, over the run's preamp gain
 
 Review of the signed-off converter
 ----------------------------------
@@ -240,7 +240,7 @@ Review of the signed-off converter
 The signed-off converter was read as at a design review: the drawn comparator from its GDS and
 extraction, the model and its parameter flow, the logic with its benches and flow, and the documents
 against the CI run. Each finding has its fix and the run or test behind it. Figures at every corner
-come from ``.ci/run`` on a clean clone of «COMMIT»; the others name their own run.
+come from ``.ci/run`` on a clean clone of 217ffe3 (on cores 2 to 7); the others name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ come from ``.ci/run`` on a clean clone of «COMMIT»; the others name their own 
      - cmp_delay decides +0.4 mV after -50 mV and -0.4 mV after +50 mV, prints both, and reports the
        slower as tdec_ns; a wrong decision leaves the row unmeasured.
      - cmp_delay at three corners in both configurations
-     - yes, met: «W2»; a run at -0.4 mV in place of +0.4 mV is reported not measured
+     - yes, met: tdec_ns 1.317, 2.008 and 1.017 ns at tt, ss_cold and ff_hot in both configurations, both polarities decided every time; a run at -0.4 mV in place of +0.4 mV is reported not measured
    * - W3
      - RANGE reached 13 registers directly, so an edge near the capture edge could split a conversion
        between ranges.
@@ -288,7 +288,7 @@ come from ``.ci/run`` on a clean clone of «COMMIT»; the others name their own 
        the synchronizer's asynchronous set, with recovery and removal of 10 ns; 0.5 ns uncertainty;
        45 to 55 % duty; the corner libraries named once in flow/config.mk
      - the flow's slack rows
-     - yes, met: «W4»
+     - yes, met: setup slack 2.30 ns at the slow corner (track_l against its 5 ns bound), hold slack 0.184 ns at the fast corner, no route violation
    * - W5
      - benches/logic_reset.sh passed with unknown outputs.
      - medium
@@ -309,14 +309,14 @@ come from ``.ci/run`` on a clean clone of «COMMIT»; the others name their own 
      - The model bench passes the corner's temperature and the array's total capacitance from a short
        run at the corner, and prints both.
      - the model bench at three corners
-     - yes: «W7»
+     - yes: 27, -40 and 85 C, and an array of 9.467, 11.509 and 7.697 pF a side, at tt, ss_cold and ff_hot
    * - W8
      - The latch noise was a fixed 80 uV, derived nowhere.
      - medium
      - The latch's own input-referred noise is derived in the design notes and divided by the preamp
        gain of the same run; the bench prints both.
      - the model bench at three corners
-     - yes: «W8»
+     - yes: 0.69 mV at the latch over preamp gains of 10.97, 10.17 and 11.43 gives 62.9, 67.8 and 60.4 uV at tt, ss_cold and ff_hot
    * - W9
      - The agreement row could not see an attenuation of 0.5 or an offset of flipped sign.
      - medium
@@ -325,14 +325,19 @@ come from ``.ci/run`` on a clean clone of «COMMIT»; the others name their own 
        its offset; a project row bounds it at 0.1 mV. A model test measures the model's own noise at a
        transition.
      - convert at three corners; ``make model-slips`` on a convert run; the model tests
-     - yes: «W9»
+     - yes: 0.001, 0.000 and 0.002 mV at tt, ss_cold and ff_hot. On
+       a tt convert run of the tree before the mirror wiring, whose comparator tripped at -0.15 mV, an attenuation of
+       0.5 read 0.296 mV and a flipped offset 0.301 mV while the code row read 1 LSB. On this
+       layout's run the attenuation reads 0.324 mV, and the flipped offset 0.002 mV, because the
+       mirror-wired comparator trips at -0.0005 mV and a sign slip has nothing to move. The model
+       tests pass
    * - W10
      - The kit's MIM mismatch was said not to exist, and ``make linearity`` borrowed another kit's
        coefficient.
      - low
      - The unit sigma is the kit's own, sw_mm_cmim over the square root of the drawn area (0.219 %).
      - ``make linearity``
-     - yes: «W10»
+     - yes: 0.2186 % at tt; make linearity reads a worst DNL of 0.094 and 0.125 LSB and INL of 0.062 and 0.066 LSB at 0.8 and 1.6 Vpp over six seeds
    * - W11
      - Review rows with stale evidence, and notes that contradicted themselves.
      - low
@@ -361,4 +366,7 @@ come from ``.ci/run`` on a clean clone of «COMMIT»; the others name their own 
        convert's transient split into a wide and a narrow deck that run side by side; convert's
        time-out 60 minutes, the model's 30, each ngspice run's 50.
      - a clean-clone ``.ci/run`` pinned to two cores
-     - yes: «W14»
+     - yes: ``.ci/run`` on a clean clone of 217ffe3 with an empty HOME, pinned to cores 0 and 1 with
+       taskset, read SIGNOFF PASS on both configurations in 97.1 minutes (192 CPU-minutes); the
+       same commit on cores 2 to 7 took 45.3 minutes (233.5 CPU-minutes, 29.2 over 8 cores). The
+       critical path on 8 cores was not measured and is listed in signoff/pending

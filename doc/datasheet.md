@@ -73,11 +73,11 @@ alone needs only a 10 ns RST_N pulse with no CLK edge (reset test, RTL and gate 
 |---|---|
 | source resistance of each reference | at most 10 Ohm, with 1 nF at the pin (bits 8 to 6 then settle within 0.25 LSB by their strobe) |
 | capacitance switched at each reference pin | the bottom plates of the whole array, 9.5 pF a side, redistributed at every bit trial |
-| VREFP sink current under reset | 3.16 to 6.17 uA over the corners (4.47 uA at tt), the bias block's cascode-gate replica returning into the pin |
-| VREFP net DC current while converting, positive when the pin sinks | -0.49 to 3.65 uA (1.42 uA at tt), the replica's return less the DAC's charge |
-| VREFN net DC current while converting, positive when the pin sinks | 3.00 uA at tt |
+| VREFP sink current under reset | 3.16 to 6.17 uA over the corners (4.47 uA at tt, .ci/run of 217ffe3), the bias block's cascode-gate replica returning into the pin |
+| VREFP net DC current while converting, positive when the pin sinks | -0.60 to 3.58 uA (1.34 uA at tt), the replica's return less the DAC's charge |
+| VREFN net DC current while converting, positive when the pin sinks | 2.54 to 3.71 uA (3.08 uA at tt) |
 | power-up | VREFP must not lead VDD, because the pfet_01v8_lvt switches' p+ diffusions would forward-bias their n-wells |
-| reference power at 500 kS/s, tt (negative: the pin sinks) | -2.47 uW from VREFP, -1.51 uW from VREFN |
+| reference power at 500 kS/s (negative: the pin sinks) | -2.47 uW from VREFP and -1.51 uW from VREFN at tt; every corner in Power |
 
 The VREFP source must therefore sink a few uA as well as supply the DAC's charge. Through 10 Ohm the
 replica's return moves VREFP by at most 70 uV, a gain error of 0.09 LSB.
@@ -86,9 +86,10 @@ replica's return moves VREFP by at most 70 uV, a gain error of 0.09 LSB.
 
 While tracking, each input sees its sampling groups through the bootstrapped input legs. The
 charge that the bottom plates bring from the last conversion is kicked back into the source at the
-start of track. The figures come from `make input-charge` (the converter on transistors at tt, with
-100 Ohm a side, run of «COMMIT») and `make source-resistance` (the sampler bench's drive at tt with a
-larger source resistance, run of «COMMIT»).
+start of track. The figures come from `make input-charge` (the converter on transistors at tt with
+100 Ohm a side, run on the tree before the comparator's mirror wiring, which does not touch the
+input path) and `make source-resistance` (the sampler bench's drive at tt with more source
+resistance, run on 217ffe3).
 
 | parameter | 0.8 Vpp range | 1.6 Vpp range |
 |---|---|---|
@@ -96,80 +97,99 @@ larger source resistance, run of «COMMIT»).
 | charge drawn from each input over a track phase, at 0 and ±90 % of full scale | 0.27 to 0.28 pC | up to 1.12 pC |
 | peak current into each input at the start of track, 100 Ohm a side | 0.73 mA | 0.70 mA |
 | tracking window | 500 ns (cycles 0 to 3 at 8 MHz) | 500 ns |
-«SOURCE_ROWS»
+| sampler SFDR at 242 kHz with 1 k, 3 k and 10 kOhm a side | 101.4, 98.4 and 98.0 dB | 117.5, 114.7 and 118.2 dB |
+| held amplitude at 10 kOhm a side against 100 Ohm | -2.2 % | -0.3 % |
+| largest source resistance a side for the tracking window (arithmetic, below) | 6.7 kOhm | 13.6 kOhm |
 
 The charge is drawn in the first few nanoseconds of the track phase, so a driver must settle it,
-together with the signal, within the 500 ns window. «SOURCE_TEXT»
+together with the signal, within the 500 ns window. The SFDR row (68 dB) holds with 10 kOhm a side
+in both ranges, the largest value run, because the source resistance and the held capacitance form
+a linear low-pass that costs gain and phase, not linearity. The tracking window sets the bound: a
+full-scale change between samples settles to half an LSB in 500 ns if the time constant is at most
+500 ns / ln(2^11) = 66 ns, which allows 6.7 kOhm a side with 9.7 pF and 13.6 kOhm with 4.8 pF,
+the input leg's 80 Ohm included. With more, each sample keeps part of the previous conversion's
+charge.
 
 ## Characteristics
 
 Minimum, typical (tt) and maximum over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The run of every
-figure is `.ci/run` on a clean clone of commit eaa3873.
+figure is `.ci/run` on a clean clone of commit 217ffe3.
 
 | characteristic | limit | min | typ | max | source |
 |---|---|---|---|---|---|
-| SNDR, 0.8 Vpp, 240 kHz at -0.5 dBFS | at least 55 dB | 58.97 dB | 59.30 dB | 59.86 dB | model |
-| SNDR, 1.6 Vpp, same tone | stretch 58 dB | 59.04 dB | 59.55 dB | 59.94 dB | model |
-| SFDR, 0.8 Vpp | | 78.90 dB | 80.09 dB | 80.37 dB | model |
-| SFDR, 1.6 Vpp | | 79.85 dB | 79.85 dB | 80.68 dB | model |
-| ENOB, 0.8 Vpp and 1.6 Vpp | | 9.50, 9.51 | 9.56, 9.60 | 9.65, 9.67 | model |
-| DC error after gain and offset fit, 0.8 Vpp, 8 points | at most 1.5 LSB | 0.48 LSB | 0.48 LSB | 0.48 LSB | extracted comparator, schematic rest |
-| DC error after gain and offset fit, 1.6 Vpp, 8 points | at most 1.5 LSB | 0.30 LSB | 0.53 LSB | 0.53 LSB | extracted comparator, schematic rest |
-| model against transistors, 16 DC points, largest code difference | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model (noise off), extracted comparator, schematic rest |
-| sampling network SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 118.4 dB | 119.0 dB | 119.3 dB | schematic |
-| sampling network SFDR, 0.8 Vpp, 242 kHz | at least 68 dB | 119.0 dB | 119.5 dB | 119.6 dB | schematic |
-| comparator input-referred noise (.noise, latch excluded) | at most 250 uV rms | 123.7 uV | 146.6 uV | 167.4 uV | extracted |
-| latch noise referred to the comparator input | | 80 uV (hand estimate, every corner) | | | estimate |
-| comparator decision time at 0.4 mV overdrive | at most 15 ns | 0.96 ns | 1.23 ns | 1.80 ns | extracted |
-| comparator offset sigma, 30 mismatch samples | at most 4 mV | | 2.34 mV | | extracted, tt only |
-| top-plate attenuation Ctot / (Ctot + Cpar) | | 0.949 | 0.959 | 0.966 | schematic array, extracted comparator |
+| SNDR, 0.8 Vpp, 240 kHz at -0.5 dBFS | at least 55 dB | 59.17 dB | 59.52 dB | 60.04 dB | model |
+| SNDR, 1.6 Vpp, same tone | stretch 58 dB | 59.28 dB | 59.71 dB | 60.10 dB | model |
+| SFDR, 0.8 Vpp |  | 80.06 dB | 80.54 dB | 81.49 dB | model |
+| SFDR, 1.6 Vpp |  | 79.92 dB | 80.80 dB | 80.80 dB | model |
+| ENOB, 0.8 Vpp and 1.6 Vpp | | 9.54, 9.56 | 9.59, 9.63 | 9.68, 9.69 | model |
+| DC error after gain and offset fit, 0.8 Vpp, 8 points | at most 1.5 LSB | 0.396 LSB | 0.396 LSB | 0.396 LSB | extracted comparator, schematic rest |
+| DC error after gain and offset fit, 1.6 Vpp, 8 points | at most 1.5 LSB | 0.297 LSB | 0.297 LSB | 0.297 LSB | extracted comparator, schematic rest |
+| model against transistors, 16 DC points, largest code difference | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model (noise off), extracted comparator, schematic rest |
+| model against transistors, top-plate residue at the same code | at most 0.1 mV | 0.000 mV | 0.001 mV | 0.002 mV | same |
+| sampling network SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 109.08 dB | 117.67 dB | 117.67 dB | schematic, reltol 1e-4 |
+| sampling network SFDR, 0.8 Vpp, 242 kHz | at least 68 dB | 102.70 dB | 102.70 dB | 118.21 dB | schematic, reltol 1e-4 |
+| comparator input-referred noise (.noise, latch excluded) | at most 250 uV rms | 121.9 uV | 143.5 uV | 162.1 uV | extracted |
+| latch noise over the preamp gain, at the comparator input |  | 60.4 uV | 62.9 uV | 67.8 uV | hand estimate of 0.69 mV at the latch over the cmp_noise gain |
+| comparator decision time at 0.4 mV overdrive, slower polarity | at most 15 ns | 1.02 ns | 1.32 ns | 2.01 ns | extracted |
+| comparator offset sigma, 30 mismatch samples | at most 4 mV | | 2.29 mV | | extracted, tt only |
+| top-plate attenuation Ctot / (Ctot + Cpar) |  | 0.948 | 0.958 | 0.965 | schematic array, extracted comparator |
+| array capacitance a side |  | 7.70 pF | 9.47 pF | 11.51 pF | schematic array |
 | sampler gain, both ranges | | 0.99987 | 0.99990 | 0.99993 | schematic |
-| DNL, INL from capacitor mismatch, 6 seeds, noise off | | | | 0.22 LSB, 0.16 LSB | model |
-| supply power at 500 kS/s | at most 0.35 mW | | 0.167 mW | | extracted comparator, schematic rest; logic gate-level |
-| logic setup slack at 8 MHz, 5 % derate | at least 0 | | | 34.59 ns (slow corner) | routed logic |
-| logic hold slack, 5 % derate | at least 0 | | | 0.284 ns (fast corner) | routed logic |
+| DNL, INL from capacitor mismatch (kit's sigma, 0.219 %), 6 seeds, noise off | | | | 0.125 LSB, 0.066 LSB | model |
+| supply power at 500 kS/s | at most 0.35 mW | 0.121 mW | 0.168 mW | 0.244 mW | extracted comparator, schematic rest; logic gate-level at tt |
+| logic setup slack at 8 MHz, 5 % derate | at least 0 | | | 2.30 ns (slow corner) | routed logic |
+| logic hold slack, 5 % derate | at least 0 | | | 0.184 ns (fast corner) | routed logic |
+| comparator area (drawn cell's bounding box) | | | 4127 um^2 (45.9 x 90.0 um) | | layout |
 
 The SNDR rows hold the preamplifier's `.noise` figure, integrated over its noise bandwidth, and add
-the latch's noise as a hand estimate of 80 uV at the comparator input, because ngspice has no
-periodic noise analysis. The DC points lie at spread fractions of their codes, so the DC errors
+the latch's noise as a hand estimate (0.69 mV at the latch's input, over the preamp gain of the same
+run), because ngspice has no periodic noise analysis. The model draws the capacitor mismatch of
+seed 1 with the kit's sigma at the corner. The DC points lie at spread fractions of their codes, so the DC errors
 include quantization. The sampling network's SFDR is that of a noiseless transient and shows its
 linearity, not its margin in silicon.
 
 ## Power
 
-| block | uW at tt |
-|---|---|
-| whole converter from VDD, analog and logic, 500 kS/s | 167 |
-| of which the logic (gate-level power of the synthesized netlist) | 21 |
-| VREFP, VREFN (reported apart, negative: the pin sinks) | -2.47, -1.51 |
+At 500 kS/s, averaged over two conversions. The tt figures come from `.ci/run` of 217ffe3 (the
+power row runs at tt only); ss_cold and ff_hot from the same bench outside CI (`signoff sim
+signoff/mosnib.toml power --corner ss_cold,ff_hot` on 217ffe3). The logic's share is the gate-level
+power of the synthesized netlist with the typical library in every column.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| whole converter from VDD, analog and logic, uW | 121 | 168 | 244 |
+| of which the logic, uW | 22 | 22 | 22 |
+| VREFP (negative: the pin sinks), uW | -0.55 | -2.47 | -4.75 |
+| VREFN (negative: the pin sinks), uW | -1.82 | -1.51 | -1.24 |
 
 ## Sources
 
 - **Model.** model/mosnib_analog.sv, driven by the real sar_logic under Verilator. At each corner the
   model bench simulates the extracted comparator's `.noise`, the sampling network on a 16-sample
   tone at 7/16 of the sample rate in each range (second and third harmonic coefficients), and the
-  array with the comparator on a DC input (gain, offset, attenuation), and then converts 2048
-  samples of a coherent sine in each range with fixed seeds.
+  array with the comparator on a DC input (gain, offset, attenuation), and the array alone for its
+  capacitance and the kit's unit sigma at the corner; it takes the temperature from the run and the
+  preamp gain from the cmp_noise deck, and then converts 2048 samples of a coherent sine in each
+  range with fixed seeds.
 - **Extracted.** The comparator's layout, extracted by Magic (capacitance only).
 - **Schematic.** Hand-written SPICE with junction areas and estimated wire loads.
 
 ## Curves
 
+- doc/timing.png: CLK, RANGE, DOUT and DONE from the convert bench at tt (see Timing).
 - doc/model_spectrum.png: the model's spectrum in each range at tt.
 - doc/linearity.png: DNL and INL of one capacitor-mismatch seed in each range (`make linearity`).
 - doc/comparator_noise.png: the comparator's output noise density over its DC gain at tt (cmp_noise).
 - doc/comparator_layout.png: the comparator's layout.
 
-`python3 tools/plot_datasheet.py` redraws the first three from the run folders that it is given
-(matplotlib, from requirements-plots.txt).
+`python3 tools/plot_datasheet.py` redraws the first four from the run folders that it is given
+(matplotlib, from requirements-plots.txt). They were drawn from `.ci/run` of 217ffe3 at tt and
+from `make linearity` on its model.
 
 ## Listed misses
 
-- The sampling network with the comparator on its top plates at ideal codes reads 121.6 dB of SFDR
-  at tt, against 119.0 dB for the sampler bench, 2.5 dB above rather than within 1 dB. The same
-  drive without the comparator reads 121.2 dB, so the comparator costs 0.4 dB and the rest is the
-  integration floor of the two drives.
-- The stretch row for comparator noise (150 uV) is missed at ff_hot (167.4 uV).
-- The planted fault in the bootstrap capacitor drops the 0.8 Vpp SNDR to 33.97 dB at ss_cold only;
-  it is not 5 dB under the limit at tt and ff_hot (design notes).
+- The stretch row for comparator noise (150 uV) is missed at ff_hot (162.1 uV).
+- The planted fault in the bootstrap capacitor drops the 0.8 Vpp SNDR to 33.98 dB at ss_cold only;
+  it is not 5 dB under the limit at tt and ff_hot, and no other slip tried gives that margin
+  (design notes).
