@@ -774,8 +774,10 @@ the tests and the comparator's configuration about a minute. Minutes are each ru
 from its first file to its last, on six cores shared by up to a dozen ngspice runs, so they are
 longer than a bench takes alone: at tt on two cores, convert took 8.7 minutes alone, the model bench
 2.8 minutes on four cores (9.8 CPU-minutes) and the sampler bench 4.4 minutes on one. The critical
-path is convert at every corner (about 31 minutes here), then the model's fault at three corners. A
-run on all eight cores was not made this session, so the critical path on 8 cores is not measured.
+path is convert at every corner (about 31 minutes here), then the model's fault at three corners. A run of 8c3a7f4 (documents only after 217ffe3) on all eight cores, with a clean-clone make convert beside it for its first 12 minutes, passed every row of
+mosnib.toml in 27.9 minutes, after about 3 minutes of build, tests and the comparator's
+configuration; the faults follow (8 to 10 minutes in the other runs), so the whole run takes about
+37 minutes on 8 cores, over the 30-minute aim, and stays listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1

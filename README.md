@@ -84,8 +84,8 @@ source resistance, and the model's slips on a convert run.
 
 Listed misses in `signoff/pending`: the model's planted fault fails sndr_narrow at ss_cold only
 (33.98 dB), not 5 dB under the limit at every corner as the design review asked; and the
-critical path of CI on 8 cores, not measured (on six cores the run of 217ffe3 took 45.3 minutes;
-pinned to two cores 97.1 minutes).
+time of CI on 8 cores, about 37 minutes against the 30-minute aim (pinned to two cores the run of
+217ffe3 took 97.1 minutes, under the 120-minute limit).
 
 ## Pins
 
