@@ -369,5 +369,5 @@ come from ``.ci/run`` on a clean clone of 217ffe3 (on cores 2 to 7); the others 
      - yes: ``.ci/run`` on a clean clone of 217ffe3 with an empty HOME, pinned to cores 0 and 1 with
        taskset, read SIGNOFF PASS on both configurations in 97.1 minutes (192 CPU-minutes); the
        same commit on cores 2 to 7 took 45.3 minutes (233.5 CPU-minutes, 29.2 over 8 cores). The
-       run of 8c3a7f4 on all eight cores passed its rows in 27.9 minutes and takes about 37 with
-       the faults, over the 30-minute aim, listed in signoff/pending
+       run of 8c3a7f4 on all eight cores passed its rows in 27.9 minutes and read SIGNOFF PASS in
+       35.8 minutes in all, over the 30-minute aim, listed in signoff/pending

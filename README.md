@@ -84,7 +84,7 @@ source resistance, and the model's slips on a convert run.
 
 Listed misses in `signoff/pending`: the model's planted fault fails sndr_narrow at ss_cold only
 (33.98 dB), not 5 dB under the limit at every corner as the design review asked; and the
-time of CI on 8 cores, about 37 minutes against the 30-minute aim (pinned to two cores the run of
+time of CI on 8 cores, 35.8 minutes against the 30-minute aim (pinned to two cores the run of
 217ffe3 took 97.1 minutes, under the 120-minute limit).
 
 ## Pins
