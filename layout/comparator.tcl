@@ -41,7 +41,12 @@ proc device {type orient x y args} {
 # The preamp sits below the latch. Taps drop on metal 1 to horizontal metal 2
 # tracks, which meet vertical metal 3 spines. The two nets of a pair have
 # spines mirrored about x = 0, and each of their tracks is either mirrored at
-# the same height or spans the axis symmetrically.
+# the same height or spans the axis symmetrically. The supplies are a pair as
+# well, so each left net has vss's spine beside it and each right net vdd's.
+# The pairs' totals match, but their split between the supplies does not: da
+# and db couple 0.11 and 1.77 fF to vdd, inp and inn 0.10 and 0.22 fF, outp
+# and outn 3.15 and 3.43 fF, the rest of each going to vss. A supply step
+# therefore reaches these pairs partly as a differential one.
 set spine_x [dict create tail 0 clki 0]
 foreach left {vss da inp pn vbn clk} right {vdd db inn po vcasc clkb} x {11.5 12.2 12.9 13.6 14.3 15.0} {
     dict set spine_x $left -$x
@@ -189,9 +194,10 @@ track vbn [expr {$y_tail + 1.025}] $pads
 # PREAMP INPUT PAIR
 # Two rows of six 7 um fingers, D A B B A D over D B A A B D. A dummy's gate
 # and outer diffusion are tied to the drain beside it, so LVS drops it as a
-# shorted device and the dummies stay on the poly pitch. inp is strapped
-# above each row and inn below, so the rows mirror each other about the line
-# between them with A and B exchanged.
+# shorted device and the dummies stay on the poly pitch. The extraction keeps
+# the shorted dummies' junctions on da and db. inp is strapped above each row
+# and inn below, so the rows mirror each other about the line between them
+# with A and B exchanged.
 proc pair_row {yc columns top bottom} {
     device nfet_01v8 0 0 $yc w 7 l 0.5 nf 6
     foreach net {da tail db} dy {1.5 0 -1.5} {
@@ -234,7 +240,8 @@ ring psd -10 [expr {$y_tail - 2}] 10 $preamp_top
 # One array of four strips: dummy, pn load, po load, dummy. The loads run in
 # opposite directions and are point-symmetric about the array's centre. Each
 # load end leaves on metal 2 to a metal 3 riser beyond the array's end, to
-# keep metal 2 off both load bodies.
+# keep metal 2 off both load bodies. With the latch above, po couples 1.52 fF
+# to vdd and 10.11 fF to vss, and pn 0.57 and 10.95 fF.
 set res_l 41.3
 set res_head [expr {$res_l / 2 + 1}]
 set riser_x 22.35
@@ -261,9 +268,30 @@ foreach dy {-1.755 1.755} {
 
 # load ends
 load_end pn -$res_head [expr {$y_res - 0.585}] [expr {$y_res - 2.5}]
-load_end vdd $res_head [expr {$y_res - 0.585}] [expr {$y_res - 2.5}]
-load_end vdd -$res_head [expr {$y_res + 0.585}] [expr {$y_res + 2.5}]
 load_end po $res_head [expr {$y_res + 0.585}] [expr {$y_res + 2.5}]
+
+# Supply ends. Each load's vdd end takes its riser and then 22.35 um of metal 2
+# to the axis, where one metal 1 strap joins the two and feeds the vdd spine
+# from its middle, so both loads see the same metal to the common point.
+proc supply_end {x y yt} {
+    global riser_x
+    set xo [expr {$x < 0 ? -$riser_x : $riser_x}]
+    via via1 $x $y
+    rect metal2 [expr {min($x, $xo) - 0.2}] [expr {$y - 0.13}] [expr {max($x, $xo) + 0.2}] [expr {$y + 0.13}]
+    via via2 $xo $y
+    rect metal3 [expr {$xo - 0.17}] [expr {min($y, $yt) - 0.2}] [expr {$xo + 0.17}] [expr {max($y, $yt) + 0.2}]
+    via via2 $xo $yt
+    rect metal2 [expr {min($xo, 0) - 0.2}] [expr {$yt - 0.13}] [expr {max($xo, 0) + 0.2}] [expr {$yt + 0.13}]
+    via via1 0 $yt
+}
+supply_end $res_head [expr {$y_res - 0.585}] [expr {$y_res - 2.5}]
+supply_end -$res_head [expr {$y_res + 0.585}] [expr {$y_res + 2.5}]
+rect metal1 -0.15 [expr {$y_res - 2.66}] 0.15 [expr {$y_res + 2.66}]
+via via1 0 $y_res
+set vdd_x [dict get $spine_x vdd]
+rect metal2 -0.2 [expr {$y_res - 0.13}] [expr {$vdd_x + 0.2}] [expr {$y_res + 0.13}]
+via via2 $vdd_x $y_res
+dict lappend spine_y vdd $y_res
 
 # OUTPUT CAPACITORS
 # Over the resistor array, the right one mirrored. The generated cell has its
@@ -292,8 +320,10 @@ foreach net {pn po} x {-5.13 5.13} {
 }
 
 # LATCH NMOS
-# Input pair A B B A between dummies, the tail split to both ends. The
-# drains of A and B face each other, so both see the same neighbours.
+# Input pair A B B A between dummies, the tail split to both ends. po drives
+# the two outer fingers, beside the vss dummies, and pn the two inner ones,
+# so po carries about 0.15 fF more wiring than pn. The order moves the trip
+# point by about 0.07 mV, with a sign that follows the order.
 set latch_bottom [expr {$y_res + 5}]
 set y [expr {$latch_bottom + 0.5}]
 row nfet_01v8 {sn vss xa xb vss} {vss po pn vss clki} {
