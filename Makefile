@@ -12,6 +12,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/runs.mk
+include mk/slips.mk
 
 build: logic layout model-build
 

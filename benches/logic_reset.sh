@@ -2,21 +2,50 @@
 set -eu
 
 # CHECK
-# Fails unless the log holds exactly one count of unknown outputs and it is 0.
 # Given a log as its argument, the script only checks that log.
+lines_of() {
+  grep -c "^$2 = [0-9][0-9]*\$" "$1" || true
+}
+
+value() {
+  sed -n "s/^$2 = \\([0-9][0-9]*\\)\$/\\1/p" "$1"
+}
+
 check() {
   if [ ! -s "$1" ]; then
     echo "logic_reset: no log at $1" >&2
     return 1
   fi
-  counts=$(grep -c '^unknown_outputs = [0-9][0-9]*$' "$1" || true)
-  if [ "$counts" != 1 ]; then
-    echo "logic_reset: $1 holds $counts counts of unknown outputs, not one" >&2
+
+  # simulator and testbench errors
+  errors=$(grep -Ei 'error|fatal|fail' "$1" || true)
+  if [ -n "$errors" ]; then
+    echo "logic_reset: $1 holds an error: $errors" >&2
     return 1
   fi
-  unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$1")
+
+  for name in samples reset_samples unknown_outputs wrong_reset_values; do
+    counts=$(lines_of "$1" "$name")
+    if [ "$counts" != 1 ]; then
+      echo "logic_reset: $1 holds $counts lines of $name, not one" >&2
+      return 1
+    fi
+  done
+
+  # A run that sampled nothing, or nothing under reset, has checked nothing.
+  if [ "$(value "$1" samples)" -eq 0 ] || [ "$(value "$1" reset_samples)" -eq 0 ]; then
+    echo "logic_reset: $1 took no samples, or none under reset" >&2
+    return 1
+  fi
+
+  unknown=$(value "$1" unknown_outputs)
   if [ "$unknown" -ne 0 ]; then
     echo "logic_reset: $unknown outputs unknown after reset" >&2
+    return 1
+  fi
+  wrong=$(value "$1" wrong_reset_values)
+  if [ "$wrong" -ne 0 ]; then
+    echo "logic_reset: $wrong outputs off their reset value under reset" >&2
     return 1
   fi
 }
@@ -31,7 +60,12 @@ work="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$work"
 
 iverilog -g2012 -I tests/logic -o "$work/tb_reset.vvp" rtl/sar_logic.sv tests/logic/tb_reset.sv
-vvp -n "$work/tb_reset.vvp" > "$work/tb_reset.log"
+status=0
+vvp -n "$work/tb_reset.vvp" > "$work/tb_reset.log" || status=$?
 cat "$work/tb_reset.log"
 
 check "$work/tb_reset.log"
+if [ "$status" -ne 0 ]; then
+  echo "logic_reset: vvp exited with $status" >&2
+  exit 1
+fi

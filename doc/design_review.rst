@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working concrete cases by
-hand on the kit's model cards. Each finding below has a fix in the plan and a run that covers it. A second
-reading of the plan added S1 and S2. The last column says whether the covering run exists in the project
+The architecture was checked against the specification by working concrete cases by hand on the kit's
+model cards. Each finding below has a fix in the architecture and a run that covers it. A second reading
+of the architecture added S1 and S2. The last column says whether the covering run exists in the project
 and where it stands.
 
 .. list-table::
@@ -112,7 +112,7 @@ Review of the first complete converter
 
 The first complete converter was read as at a design review: every cell and bench, the convert
 transient at tt and ss_cold, and the noise bench against a hand calculation on the kit's own BSIM4
-noise equations. A second reading covered the plan's sections on the reference pins, the comparator
+noise equations. A second reading covered the architecture's sections on the reference pins, the comparator
 layout, the model, the logic bench and flow, and the CPU time of CI. P2 to P5 concern the model, the
 flow and the CI budget.
 
@@ -181,7 +181,7 @@ flow and the CI budget.
      - DC-fit tests with gains of 2 and 0.5; convert prints each range's gain error
      - yes, tests pass; convert reads gain errors of 0.06 % and 0.01 % (217ffe3)
    * - V7
-     - preamp.sp carried the plan's 145 uV.
+     - preamp.sp carried the first estimate of 145 uV.
      - low
      - Its comments carry the measured budget and the kit's noise factor.
      - reading preamp.sp

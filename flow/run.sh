@@ -42,8 +42,18 @@ corner_lib() {
 }
 
 number='^-?[0-9]+(\.[0-9]+)?$'
-setup=""
-hold=""
+count='^[0-9]+$'
+groups="comp range reset control code"
+declare -A worst missing
+unconstrained=""
+
+# Keeps the smaller of a figure's value so far and this corner's.
+take_worst() {
+  if [[ -z ${worst[$1]:-} ]] || awk "BEGIN {exit !($2 < ${worst[$1]})}"; then
+    worst[$1]=$2
+  fi
+}
+
 for name in slow fast; do
   variable=$(echo "$name" | tr a-z A-Z)_LIB_FILES
   lib=$(corner_lib "$variable")
@@ -57,14 +67,32 @@ for name in slow fast; do
   corner_hold=$(awk '$1 == "worst_hold_slack" {print $2}' "$report")
   [[ $corner_setup =~ $number ]] || fail "no setup slack in $report"
   [[ $corner_hold =~ $number ]] || fail "no hold slack in $report"
-  echo "flow: $name corner, setup $corner_setup ns, hold $corner_hold ns" >&2
+  take_worst setup "$corner_setup"
+  take_worst hold "$corner_hold"
+  summary="setup $corner_setup ns, hold $corner_hold ns"
 
-  if [[ -z $setup ]] || awk "BEGIN {exit !($corner_setup < $setup)}"; then
-    setup=$corner_setup
+  # A group with no constrained path leaves its figure out, so that its row
+  # fails as not measured while the other rows are still judged.
+  for group in $groups; do
+    slack=$(awk -v group="$group" '$1 == "group_slack" && $2 == group {print $3}' "$report")
+    if [[ $slack == none ]]; then
+      missing[$group]=1
+      echo "flow: no constrained path in group $group at the $name corner" >&2
+    elif [[ $slack =~ $number ]]; then
+      take_worst "$group" "$slack"
+      slack+=" ns"
+    else
+      fail "no slack of group $group in $report"
+    fi
+    summary+=", $group $slack"
+  done
+
+  corner_unconstrained=$(awk '$1 == "unconstrained_count" {print $2}' "$report")
+  [[ $corner_unconstrained =~ $count ]] || fail "no unconstrained count in $report"
+  if [[ -z $unconstrained ]] || (( corner_unconstrained > unconstrained )); then
+    unconstrained=$corner_unconstrained
   fi
-  if [[ -z $hold ]] || awk "BEGIN {exit !($corner_hold < $hold)}"; then
-    hold=$corner_hold
-  fi
+  echo "flow: $name corner, $summary, $corner_unconstrained unconstrained" >&2
 done
 
 # ROUTE VIOLATIONS
@@ -78,6 +106,10 @@ if isinstance(value, bool) or not isinstance(value, int):
 print(value)
 ' "$metrics") || fail "no violation count in $metrics"
 
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
+echo "setup_slack_ns = ${worst[setup]}"
+echo "hold_slack_ns = ${worst[hold]}"
 echo "route_violations = $violations"
+for group in $groups; do
+  [[ -n ${missing[$group]:-} ]] || echo "${group}_slack_ns = ${worst[$group]}"
+done
+echo "unconstrained_count = $unconstrained"

@@ -1,4 +1,4 @@
-// Single-vector wrapper of sar_logic for ngspice's d_cosim.
+// Wrapper of sar_logic for ngspice's d_cosim, with one input vector and two output vectors.
 
 `timescale 1ps / 1ps
 

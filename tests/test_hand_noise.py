@@ -129,7 +129,7 @@ def _compare(simulated, freq_hz):
 
 
 # KNOWN ANSWERS
-def test_thermal_density_of_the_plan():
+def test_thermal_density_at_the_design_point():
     # gm1 = 0.5 mS and R = 20 kOhm give 7.1 nV/rtHz differential.
     density = math.sqrt(2 * hand_noise.thermal_density_sq(0.5e-3, 20e3, TEMP_K))
     assert density == pytest.approx(7.1e-9, rel=0.02)

@@ -22,9 +22,10 @@ def test_sequence_and_codes():
 
 def test_reset_leaves_no_unknown_output():
     figures, log = run_benches.run_bench("tb_reset")
-    assert "unknown_outputs" in figures, log
-    assert figures["samples"] > 100, log
+    assert "unknown_outputs" in figures and "wrong_reset_values" in figures, log
+    assert figures["samples"] > 100 and figures["reset_samples"] > 0, log
     assert figures["unknown_outputs"] == 0, log
+    assert figures["wrong_reset_values"] == 0, log
 
 
 # RESET SCRIPT'S CHECK
@@ -41,8 +42,12 @@ def test_reset_check_passes_a_clean_log():
     assert result.returncode == 0, result.stderr
 
 
-# unknown_dout.log comes from tb_reset with DOUT's reset removed
-@pytest.mark.parametrize("name", ["unknown_dout.log", "truncated.log", "missing.log"])
+# unknown_dout.log comes from tb_reset with DOUT's reset removed, wrong_dn.log with
+# dn[9] reset to 0, and error_line.log with an $error in its sample task
+@pytest.mark.parametrize("name", [
+    "unknown_dout.log", "wrong_dn.log", "truncated.log", "missing.log", "no_samples.log",
+    "count_only.log", "error_line.log",
+])
 def test_reset_check_fails_a_bad_log(name):
     result = check_reset_log(RESET_CASES / name)
     assert result.returncode != 0
@@ -63,7 +68,8 @@ def test_mapped_netlist_passes(netlist, bench):
     if bench == "tb_sar_logic":
         assert figures.get("failures") == 0 and figures["passed"] > 1000, log
     else:
-        assert figures.get("unknown_outputs") == 0, log
+        assert figures.get("unknown_outputs") == 0 and figures.get("wrong_reset_values") == 0, log
+        assert figures.get("reset_samples", 0) > 0, log
 
 
 # POWER REPORT

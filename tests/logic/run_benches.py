@@ -49,7 +49,7 @@ def main():
         if name == "tb_sar_logic":
             bad += figures.get("failures", 1) != 0 or figures.get("passed", 0) == 0
         else:
-            bad += figures.get("unknown_outputs", 1) != 0
+            bad += figures.get("unknown_outputs", 1) != 0 or figures.get("wrong_reset_values", 1) != 0
     return 1 if bad else 0
 
 

@@ -10,6 +10,7 @@ module tb_sar_logic;
   localparam real SETUP_NS    = 50.0;  // dout stable before done rises
   localparam real HOLD_NS     = 1000.0;  // and after it rises
   localparam real STOP_NS     = 10000.0;  // each clock stop
+  localparam real RANGE_MARGIN_NS = 12.0;  // RANGE change to its capture edge, 10 ns allowed
 
   // DUT
   `include "sar_logic_harness.svh"
@@ -289,18 +290,19 @@ module tb_sar_logic;
     convert(101, 0, "first 0.8 Vpp conversion after the change");
     convert(102, 1, "second 0.8 Vpp conversion");
 
-    // range change 3 ns before the capture edge, at the falling edge of cycle 15
+    // range change 12 ns before the capture edge, at the falling edge of cycle 15,
+    // just outside the 10 ns of setup
     wait_cycle(15);
-    #(HALF_PERIOD - 5.0) range_sel = 1'b1;
+    #(HALF_PERIOD - 2.0 - RANGE_MARGIN_NS) range_sel = 1'b1;
     wait_cycle(0);
-    check(track_l === 1'b0 && up === 10'b01_0000_0000, "change 3 ns before the capture edge is taken");
+    check(track_l === 1'b0 && up === 10'b01_0000_0000, "change 12 ns before the capture edge is taken");
     wait_done_edge();
-    check(done === 1'b0, "no done after a change 3 ns before the capture edge");
+    check(done === 1'b0, "no done after a change 12 ns before the capture edge");
 
-    // and 3 ns after it, which waits one more conversion
-    #1 range_sel = 1'b0;
+    // and 12 ns after it, just outside the 10 ns of hold, which waits one more conversion
+    #(RANGE_MARGIN_NS - 2.0) range_sel = 1'b0;
     wait_cycle(0);
-    check(track_l === 1'b0 && up === 10'b01_0000_0000, "change 3 ns after the capture edge is not taken");
+    check(track_l === 1'b0 && up === 10'b01_0000_0000, "change 12 ns after the capture edge is not taken");
     wait_done_edge();
     check(done === 1'b1, "conversion after a late change is flagged");
     wait_cycle(0);
@@ -309,10 +311,10 @@ module tb_sar_logic;
     check(done === 1'b0, "no done after the late change is taken");
     convert(103, 1, "0.8 Vpp after the capture-edge cases");
 
-    // a 6 ns pulse across the capture edge gives one conversion in the other range
+    // a 24 ns pulse across the capture edge gives one conversion in the other range
     wait_cycle(15);
-    #(HALF_PERIOD - 5.0) range_sel = 1'b1;
-    #6 range_sel = 1'b0;
+    #(HALF_PERIOD - 2.0 - RANGE_MARGIN_NS) range_sel = 1'b1;
+    #(2.0 * RANGE_MARGIN_NS) range_sel = 1'b0;
     wait_cycle(0);
     check(track_l === 1'b0 && up === 10'b01_0000_0000, "pulse across the capture edge is taken");
     wait_done_edge();
@@ -333,6 +335,7 @@ module tb_sar_logic;
     convert(401, 1, "second conversion after second reset");
 
     // reset in tracking with RANGE = 1, released with clk high
+    wait_cycle(1);
     range_sel = 1'b1;
     wait_cycle(2);
     #20 rst_n = 1'b0;
