@@ -15,3 +15,9 @@ model-fault-slips: build
 	for slip in $(MODEL_SLIPS); do \
 	  bash tools/run_patched.sh runs/slips/$$slip.patch signoff/mosnib.toml model tt,ff_hot $(SLIP_RUNS)/$$slip || exit 1; \
 	done
+
+# routed logic timed with one constraint slipped at a time, and its output delays,
+# on the routed results already in build/flow (make flow first)
+.PHONY: sta-slips
+sta-slips:
+	bash flow/sta_slips.sh
