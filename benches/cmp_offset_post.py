@@ -1,30 +1,23 @@
-"""Signed comparator offset from the cmp_offset ramp."""
+"""Signed comparator offset from the cmp_offset bisection."""
 
 import os
 from pathlib import Path
 
-import numpy as np
+from mosnib_meas.offset import read_trials, trip_from_trials
 
-from mosnib_meas.ngspice_io import read_wrdata
-from mosnib_meas.offset import trip_point
+RECORD = "trials.txt"
 
-DECIDE_AFTER = 20e-9  # strobe edge to the sampled decision
+
+def trials(run):
+    path = Path(run) / RECORD
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file, the deck did not run its search")
+    return read_trials(path.read_text().splitlines())
 
 
 def trip_point_v(run):
-    """Differential input, inp - inn, at which the comparator's decision flips."""
-    time, vin, _, clk, _, outp, _, vdd = read_wrdata(Path(run) / "ramp.txt", columns=8)
-    half = 0.5 * vdd[-1]
-
-    high = clk > half
-    rising = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    if rising.size < 100:
-        raise ValueError(f"only {rising.size} strobes found")
-
-    strobe_time = time[rising]
-    inputs = np.interp(strobe_time, time, vin)
-    decisions = (np.interp(strobe_time + DECIDE_AFTER, time, outp) > half).astype(int)
-    return trip_point(inputs, decisions)
+    """Differential input, inp - inn, at which the comparator's decision flips from 0 to 1."""
+    return trip_from_trials(trials(run))[0]
 
 
 def main():

@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COSIM_IMAGE = "build/logic/sar_cosim.vvp"
 COSIM_LINK = "sar_cosim.vvp"
 MODEL = ROOT / "build/model/obj/Vtb_mosnib"
+COMPARATOR = ROOT / "build/model/comparator/Vtb_comparator"
+TYPICAL_PLUSARGS = ROOT / "tests/model/typical.plusargs"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
@@ -189,6 +191,89 @@ def printed(text, name):
         raise DeckError(f"{name}: {values[0]!r} is not a number") from None
 
 
+def header_parameter(header, name):
+    """A .param of the run's header; exactly one is expected."""
+    values = re.findall(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", Path(header).read_text(),
+                        re.IGNORECASE | re.MULTILINE)
+    if len(values) != 1:
+        raise DeckError(f"{header}: {len(values)} values of {name}, expected one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise DeckError(f"{header}: {name} = {values[0]!r} is not a number") from None
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+# MODEL PARAMETERS
+# The model prints each parameter that it read as 'name = value' with nine
+# significant digits, so a value passed with more digits differs by 5e-9 at most.
+ECHO_TOLERANCE = 1e-8
+
+
+def plusargs(parameters):
+    """Plusargs of the model, integers as integers and reals with nine digits."""
+    return [f"+{name}={value}" if isinstance(value, int) else f"+{name}={value:.9g}"
+            for name, value in parameters.items()]
+
+
+def read_plusargs(path):
+    """Parameters of a file of '+name=value' plusargs, one or more a line."""
+    parameters = {}
+    for token in Path(path).read_text().split():
+        name, equals, value = token.partition("=")
+        if not token.startswith("+") or not equals:
+            raise DeckError(f"{path}: {token!r} is not a +name=value plusarg")
+        try:
+            parameters[name[1:]] = int(value) if re.fullmatch(r"[+-]?\d+", value) else float(value)
+        except ValueError:
+            raise DeckError(f"{path}: {token!r} holds no number") from None
+    return parameters
+
+
+def check_echo(log, parameters):
+    """Fail unless the model printed every parameter that it was given, at the value given."""
+    for name, value in parameters.items():
+        values = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise DeckError(f"the model printed {name} {len(values)} times, expected once")
+        try:
+            echoed = float(values[0])
+        except ValueError:
+            raise DeckError(f"the model printed {name} = {values[0]!r}") from None
+        if abs(echoed - value) > ECHO_TOLERANCE * abs(value):
+            raise DeckError(f"the model read {name} = {echoed:.9g}, given {value:.9g}")
+
+
+def run_model(arguments, parameters, folder, log, binary=MODEL, timeout=600):
+    """Run a model binary with its options and every parameter, and check what it read."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise DeckError(f"{binary}: no such file, run make build")
+    command = [str(binary), *arguments, *plusargs(parameters)]
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise DeckError(f"{binary.name} ran past {timeout} s, see {log}") from None
+    if result.returncode != 0:
+        raise DeckError(f"{binary.name} exited {result.returncode}, see {log}")
+    text = Path(log).read_text(errors="replace")
+    check_echo(text, parameters)
+    return text
+
+
+def main():
+    if len(sys.argv) != 4 or sys.argv[1] != "check-echo":
+        fail("usage: python3 -m benches.command_decks check-echo PLUSARGS LOG")
+    try:
+        check_echo(Path(sys.argv[3]).read_text(errors="replace"), read_plusargs(sys.argv[2]))
+    except (DeckError, OSError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -5,17 +5,15 @@ from the DC decks, and the comparator's offset from the offset deck, all at
 this corner and on this run's netlist.
 """
 
-import subprocess
-
 import numpy as np
 
 from benches import command_decks as decks
-from benches import cmp_offset_post, convert_post
+from benches import cmp_offset_post, convert_post, model_bench
 from mosnib_meas import blockfit
 
-MODEL = decks.MODEL
 NAMES = {0: "narrow", 1: "wide"}
 PINS = ("vrefp", "vrefn")
+UNIT_CAP = 9.24e-15
 
 # The converter's two transients, longest first, beside the block decks that give
 # the model its parameters
@@ -28,10 +26,17 @@ BENCHES = {
 }
 
 
-def dc_model_parameters(folders):
-    """Sampler gain and offset of each range, and the attenuation, from the DC decks."""
-    # the transistor decks run the kit's nominal capacitors
-    parameters = {"noise": 0, "cap_sigma": 0}
+def dc_model_parameters(folders, header):
+    """Every model parameter: the DC decks' sampler and attenuation, the offset deck's trip point."""
+    # The transistor decks run the kit's nominal capacitors and no noise. With
+    # noise off the unit capacitor enters nothing but kT/C, and the DC points
+    # take the sampler's straight-line fit, whose residual is printed.
+    parameters = {
+        "noise": 0, "cap_sigma": 0, "sigma_preamp": 0.0, "sigma_latch": 0.0, "unit_cap": UNIT_CAP, "seed": 1,
+        "c2_narrow": 0.0, "c3_narrow": 0.0, "c2_wide": 0.0, "c3_wide": 0.0,
+        "temp_c": model_bench.header_temperature(header),
+        "vref": decks.header_parameter(header, "vrefp") - decks.header_parameter(header, "vrefn"),
+    }
     alphas = []
     for wide, name in NAMES.items():
         table = blockfit.read_dc_table(folders[f"dc_{name}"] / "dc.txt")
@@ -68,20 +73,13 @@ def model_codes(run, points, parameters):
     Each point goes with the code that the transistors gave, so the model's top
     plates are read with its drivers at that code.
     """
-    if not MODEL.is_file():
-        raise decks.DeckError(f"{MODEL}: no such file, run make build")
     inputs = run / "model_points.txt"
     outputs = run / "model_codes.txt"
     with open(inputs, "w") as handle:
         for wide, (vin, transistor, _) in points.items():
             for value, code in zip(vin, transistor):
                 handle.write(f"{wide} {value:.9g} {int(code)}\n")
-    command = [str(MODEL), "+run=points", f"+points={inputs}", f"+codes={outputs}"]
-    command += [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    with open(run / "model.log", "w") as handle:
-        result = subprocess.run(command, cwd=run, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
-    if result.returncode != 0:
-        raise decks.DeckError(f"the model exited {result.returncode}, see {run / 'model.log'}")
+    decks.run_model(["+run=points", f"+points={inputs}", f"+codes={outputs}"], parameters, run, run / "model.log")
     codes = {}
     for number, line in enumerate(outputs.read_text().splitlines(), start=1):
         fields = line.split()
@@ -123,7 +121,7 @@ def main():
         logs, folders = decks.run_side_by_side(BENCHES, run, header, netlist)
         reference_currents(logs)
         points = convert_post.main(folders["convert_wide"], folders["convert_narrow"])
-        parameters = dc_model_parameters(folders)
+        parameters = dc_model_parameters(folders, header)
         trip = cmp_offset_post.trip_point_v(folders["cmp_offset"])
         codes = model_codes(run, points, parameters)
         worst, worst_residue = compare(points, codes, trip, parameters["vos"])

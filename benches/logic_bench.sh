@@ -15,9 +15,15 @@ if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f mk/model.mk model-build MOD
 fi
 
 # SELF-CHECKS AND SINES
+# The model takes the typical parameters, and every one must come back as read.
+plusargs=tests/model/typical.plusargs
 rm -f "$work/codes_narrow.txt" "$work/codes_wide.txt"
-"$work/obj/Vtb_mosnib" +out="$work" > "$work/tb.log" 2>&1 || true
+"$work/obj/Vtb_mosnib" +out="$work" $(cat "$plusargs") > "$work/tb.log" 2>&1 || true
 grep '^FAIL' "$work/tb.log" || true
+if ! python3 -m benches.command_decks check-echo "$plusargs" "$work/tb.log"; then
+  echo "logic_bench: the model did not read its parameters as given" >&2
+  exit 1
+fi
 
 if ! tail -n 20 "$work/tb.log" | grep -q '^checks = [0-9][0-9]*$'; then
   tail -n 20 "$work/tb.log"

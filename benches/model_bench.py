@@ -2,20 +2,21 @@ import re
 import subprocess
 import sys
 
+from benches import cmp_offset_post
 from benches import command_decks as decks
 from benches.cmp_noise_post import input_referred_noise
 from mosnib_meas import blockfit
 
-MODEL = decks.MODEL
 CYCLES = 983
 SEED = 1
 UNITS = 1024                           # per side, the dummy included
 
 # The latch's own noise at its inputs, a hand figure from its input pair's gm and
-# integration window at tt (design notes, Model). ngspice has no periodic noise
-# analysis, so it is not simulated, and the model refers it through this run's
+# integration window (design notes, Model). ngspice has no periodic noise
+# analysis, so it is not simulated. The largest of the three corners' figures
+# (ff_hot) is used at every corner, and the model refers it through this run's
 # preamp gain.
-LATCH_NOISE = 0.69e-3
+LATCH_NOISE = 0.80e-3
 
 BLOCKS = {
     "tone_narrow": "benches/model_tone_narrow.sp",
@@ -24,6 +25,7 @@ BLOCKS = {
     "dc_wide": "benches/model_dc_wide.sp",
     "cmp_noise": "benches/cmp_noise.sp",
     "array": "benches/model_ctot.sp",
+    "cmp_offset": "benches/cmp_offset.sp",
 }
 TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -37,13 +39,14 @@ def header_temperature(header):
 
 
 def corner_parameters(logs, header):
-    """Temperature, array and comparator figures of this corner that the model takes."""
+    """Temperature, references, array and comparator figures of this corner that the model takes."""
     ctot = decks.printed(logs["array"], "ctot_pf") * 1e-12
     gain = decks.printed(logs["cmp_noise"], "gain_dc")
     if ctot <= 0 or gain <= 0:
         raise decks.DeckError(f"array capacitance {ctot} F and preamp gain {gain} must be positive")
     return gain, {
         "temp_c": header_temperature(header),
+        "vref": decks.header_parameter(header, "vrefp") - decks.header_parameter(header, "vrefn"),
         "unit_cap": ctot / UNITS,
         "cap_sigma": decks.printed(logs["array"], "unit_sigma"),
         "sigma_latch": LATCH_NOISE / gain,
@@ -77,20 +80,9 @@ def model_parameters(folders):
     return parameters
 
 
-def plusargs(parameters):
-    return [f"+{name}={value:.9g}" for name, value in parameters.items()]
-
-
 def run_model(run, parameters):
     """The model on a coherent sine in each range; its codes go to the run folder."""
-    if not MODEL.is_file():
-        raise decks.DeckError(f"{MODEL}: no such file, run make build")
-    command = [str(MODEL), "+run=sines", f"+out={run}", f"+seed={SEED}", *plusargs(parameters)]
-    log = run / "model.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=run, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
-    if result.returncode != 0:
-        raise decks.DeckError(f"the model exited {result.returncode}, see {log}")
+    decks.run_model(["+run=sines", f"+out={run}"], parameters, run, run / "model.log")
     figures = []
     for name in ("narrow", "wide"):
         spectrum = subprocess.run(
@@ -110,7 +102,10 @@ def main():
         decks.require_extracted_comparator(netlist)
         logs, folders = decks.run_side_by_side(BLOCKS, run, header, netlist)
         gain, corner = corner_parameters(logs, header)
-        parameters = {**model_parameters(folders), **corner}
+        # The comparator keeps a bit when inp - inn exceeds its trip point, and the
+        # model adds vos to that difference.
+        vos = -cmp_offset_post.trip_point_v(folders["cmp_offset"])
+        parameters = {**model_parameters(folders), **corner, "vos": vos, "noise": 1, "seed": SEED}
         figures = run_model(run, parameters)
     except (decks.DeckError, ValueError) as error:
         decks.fail(str(error))
@@ -123,6 +118,8 @@ def main():
     print(f"latch_noise_uv = {LATCH_NOISE * 1e6:.0f}")
     print(f"latch_noise_referred_uv = {parameters['sigma_latch'] * 1e6:.2f}")
     print(f"alpha = {parameters['alpha']:.5f}")
+    print(f"vref_v = {parameters['vref']:.4f}")
+    print(f"comparator_offset_mv = {parameters['vos'] * 1e3:.4f}")
     for name in ("narrow", "wide"):
         print(f"sampler_gain_{name} = {parameters['gain_' + name]:.5f}")
         print(f"sampler_offset_{name}_mv = {parameters['offset_' + name] * 1e3:.4f}")

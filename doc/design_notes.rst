@@ -22,9 +22,9 @@ Comparator and bias
 - **Headroom at ss_cold.** The first cascode-gate offset left 51 mV of Vds - Vdsat at ss_cold with
   Vcmi = 0.85 V. The resistor above VREFP grew to 78 kOhm, which gives 99 mV. The core resistor also
   grew, to bring the tail from 77 uA to 58 uA at typical.
-- **Thermal noise above the plan.** The kit's nfet_01v8 channel-noise model (tnoimod = 1) gives the
+- **Thermal noise above the first estimate.** The kit's nfet_01v8 channel-noise model (tnoimod = 1) gives the
   pair about 1.65 x 4kT gm1, 2.5 times the long-channel 8kT/(3 gm1), in power, so the preamp's
-  ``.noise`` figure lies above the plan's 145 uV on the schematic. The figures at each corner are in
+  ``.noise`` figure lies above the first estimate of 145 uV (long-channel channel noise) on the schematic. The figures at each corner are in
   the comparison of schematic and extraction below. The 250 uV limit holds at every corner, and the
   150 uV stretch is missed at ff_hot only, which signoff reports as a missed goal.
 - **Start-up seen on one ramp only.** With the start-up device removed, the startup bench read 1 on
@@ -420,7 +420,7 @@ each latch node.
 The wiring lowers the noise, because the extra load lowers the noise bandwidth more than it
 changes the gain, so the stretch of 150 uV is now met at tt and ss_cold and missed only at ff_hot
 (162.1 uV). The decision time triples with the latch's wiring and stays under an eighth of the limit. The
-offset sigma on the extraction is 2.29 mV, above the plan's 2.1 mV budget and under the 4 mV limit.
+offset sigma on the extraction is 2.29 mV, above the 2.1 mV budget of the architecture and under the 4 mV limit.
 
 Corners and mismatch
 --------------------
@@ -650,23 +650,55 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
   bottom plate and integrates the charge through the held top plates, so it measures the array
   alone. kT/C is then 2kT alpha / Ctot on the top plates. The unit capacitor in the model is
   Ctot / 1024.
-- **Latch noise.** When the latch clock rises, the tail pulls the common source down in about
-  20 ps, and the input pair (4/0.15 um, two fingers a side) discharges the internal nodes and the
-  StrongARM outputs. It integrates the input difference until the outputs have fallen by the PMOS
-  threshold (0.66 V at tt), when the cross-coupled PMOS pair turns on and regeneration takes over.
-  In a tt transient of the comparator schematic with zero input and the preamp at its 1.22 V output
-  common mode, this window lasts 62 ps from the midpoint of the latch's internal clock. The pair is
-  saturated for the first 47 ps with gm near 1.5 mS, and the integral of gm over the window is
-  53.4 fC/V. The signal charge is Vin times that integral, and the variance of each device's noise
-  charge is 4kT gamma times it, so the input-referred variance is 4kT gamma over the integral. A
+- **Latch noise.** When the latch clock rises, the tail pulls the common source down and the input
+  pair (4/0.15 um, two fingers a side) discharges the internal nodes and the StrongARM outputs. It
+  integrates the input difference until the outputs have fallen by the PMOS threshold (0.66 V at
+  tt), when the cross-coupled PMOS pair turns on and regeneration takes over. benches/latch_window.sp
+  (``signoff sim runs/outside_ci.toml latch_window --corner tt,ss_cold,ff_hot --schematic``, on the
+  tree of 8a6e90b) strobes the latch schematic once with both inputs at the preamp's 1.22 V output
+  common mode and integrates one input device's gm from the midpoint of the internal clock's rise to
+  the end of that fall.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - window, ps
+       - integral of gm, fC/V
+       - peak gm, mS
+       - mean gm, mS
+     * - tt
+       - 60.4
+       - 49.6
+       - 1.57
+       - 0.82
+     * - ss_cold
+       - 75.6
+       - 57.4
+       - 1.62
+       - 0.76
+     * - ff_hot
+       - 49.1
+       - 45.8
+       - 1.63
+       - 0.93
+
+  The gm rises from zero as the tail pulls the source down and reaches its peak only late in the
+  window, so its mean is about half the peak. The signal charge is Vin times the integral G. Each
+  device's noise current is white at 4kT gamma gm over the window, so the differential noise charge
+  of the pair has a variance of 4kT gamma G, and the input-referred variance is 4kT gamma / G. A
   ``.noise`` run of one input device at the latch's bias (Vgs 1.02 V, Vds 0.8 V, Vsb 0.2 V, gm
-  1.53 mS) gives gamma = 1.24 at its white floor. The thermal part is then 620 uV rms. The same
-  run's excess over the floor, weighted by the window's sinc squared (35 ps) and integrated from
-  1 kHz, adds 314 uV, so the latch's own noise is 0.69 mV rms at its inputs. The cross-coupled
-  pairs and the reset devices are left out, because their noise enters after the window's gain.
-  The figure is derived at tt and is not rescaled with temperature. The model bench divides it by
-  the preamp's DC gain from the same run's cmp_noise deck, and the result is still a hand estimate,
-  as the SNDR rows say.
+  1.53 mS) gives gamma = 1.24 at its white floor. The thermal part is then 644 uV rms at tt
+  (300 K), 528 uV at ss_cold (233 K) and 732 uV at ff_hot (358 K). The flicker part, 314 uV, is
+  the same device run's excess over the floor weighted by a 35 ps window's sinc squared and
+  integrated from 1 kHz, kept from the first derivation and not rerun with the measured windows.
+  Together that is 0.72 mV at tt, 0.61 mV at ss_cold and 0.80 mV at ff_hot. The reset devices'
+  kT/C on the internal nodes (about 3 % of the total) and the cross-coupled pairs, whose noise
+  enters after the window's gain, are left out. The earlier figure, 0.69 mV at every corner, had
+  taken 53.4 fC/V for G with gm near 1.5 mS for 47 ps, which is not what this run shows (1.5 mS
+  for 47 ps would be 70.5 fC/V), and no temperature. The model bench takes the largest of the
+  three, 0.80 mV, at every corner and divides it by the preamp's DC gain from the same run's
+  cmp_noise deck, and the result is still a hand estimate, as the SNDR rows say.
 - **Model against the transistors.** convert runs the model with its noise off and nominal
   capacitors on the 16 DC points of the transistor decks. The model takes the trip point of the
   offset deck at the corner: the extracted comparator keeps a bit when inp - inn exceeds its trip
@@ -710,7 +742,7 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
   The figures are quantized to the ramp's 1/32 LSB, and they lie far below the comparator's noise
   at the input (about 0.2 LSB rms).
 
-The model's planted fault: the plan put the fault in the bootstrap capacitor at a tenth of its size
+The model's planted fault: the architecture put the fault in the bootstrap capacitor at a tenth of its size
 and asked for a schematic run that drops sndr_narrow at least 5 dB under 55 dB at every corner
 first. The runs below are the model bench of eaa3873 (with the former fixed 80 uV latch term), or
 its tone deck alone where noted, on a patched copy of the tree, the comparator extracted and every

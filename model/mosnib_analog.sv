@@ -32,51 +32,45 @@ module mosnib_analog (
   localparam real PI = 3.141592653589793;
 
   // PARAMETERS
-  real alpha = 0.97;                     // Ctot / (Ctot + Cpar)
-  real vref = 0.4;                       // vrefp - vrefn
-  real gain_narrow = 1.0;
-  real offset_narrow = 0.0;
-  real c2_narrow = 0.0;                  // 1/V
-  real c3_narrow = 0.0;                  // 1/V^2
-  real gain_wide = 1.0;
-  real offset_wide = 0.0;
-  real c2_wide = 0.0;
-  real c3_wide = 0.0;
-  real vos = 0.0;                        // comparator offset at the top plates
-  real sigma_preamp = 170e-6;
-  real sigma_latch = 80e-6;
-  real temp_c = 27.0;
-  real unit_cap = 9.24e-15;
-  // The kit's cap_mim_m3_1 draws each instance with a relative sigma of
-  // sw_mm_cmim / sqrt(wc lc), where wc = w + sw_cap_mim_dw (combined models,
-  // models_capacitors.spice and models_global.spice): 4.7e-3 um / 2.15 um for our
-  // 2 x 2 um unit at the nominal edge growth of 0.15 um.
-  real cap_sigma = 2.186e-3;             // relative, per unit capacitor
-  real noise = 1.0;                      // 0 turns kT/C and comparator noise off
-  int  seed = 1;
+  real alpha;                            // Ctot / (Ctot + Cpar)
+  real vref;                             // vrefp - vrefn
+  real gain_narrow;
+  real offset_narrow;
+  real c2_narrow;                        // 1/V
+  real c3_narrow;                        // 1/V^2
+  real gain_wide;
+  real offset_wide;
+  real c2_wide;
+  real c3_wide;
+  real sigma_preamp;
+  real sigma_latch;
+  real temp_c;
+  real unit_cap;
+  real cap_sigma;                        // relative, per unit capacitor
+  real noise;                            // 0 turns kT/C and comparator noise off
+  int  seed;
 
   real sigma_ktc;                        // differential, at the top plates
   real sigma_cmp;                        // comparator, input-referred
 
   initial begin
-    void'($value$plusargs("alpha=%f", alpha));
-    void'($value$plusargs("vref=%f", vref));
-    void'($value$plusargs("gain_narrow=%f", gain_narrow));
-    void'($value$plusargs("offset_narrow=%f", offset_narrow));
-    void'($value$plusargs("c2_narrow=%f", c2_narrow));
-    void'($value$plusargs("c3_narrow=%f", c3_narrow));
-    void'($value$plusargs("gain_wide=%f", gain_wide));
-    void'($value$plusargs("offset_wide=%f", offset_wide));
-    void'($value$plusargs("c2_wide=%f", c2_wide));
-    void'($value$plusargs("c3_wide=%f", c3_wide));
-    void'($value$plusargs("vos=%f", vos));
-    void'($value$plusargs("sigma_preamp=%f", sigma_preamp));
-    void'($value$plusargs("sigma_latch=%f", sigma_latch));
-    void'($value$plusargs("temp_c=%f", temp_c));
-    void'($value$plusargs("unit_cap=%f", unit_cap));
-    void'($value$plusargs("cap_sigma=%f", cap_sigma));
-    void'($value$plusargs("noise=%f", noise));
-    void'($value$plusargs("seed=%d", seed));
+    alpha = mosnib_plusargs::real_arg("alpha");
+    vref = mosnib_plusargs::real_arg("vref");
+    gain_narrow = mosnib_plusargs::real_arg("gain_narrow");
+    offset_narrow = mosnib_plusargs::real_arg("offset_narrow");
+    c2_narrow = mosnib_plusargs::real_arg("c2_narrow");
+    c3_narrow = mosnib_plusargs::real_arg("c3_narrow");
+    gain_wide = mosnib_plusargs::real_arg("gain_wide");
+    offset_wide = mosnib_plusargs::real_arg("offset_wide");
+    c2_wide = mosnib_plusargs::real_arg("c2_wide");
+    c3_wide = mosnib_plusargs::real_arg("c3_wide");
+    sigma_preamp = mosnib_plusargs::real_arg("sigma_preamp");
+    sigma_latch = mosnib_plusargs::real_arg("sigma_latch");
+    temp_c = mosnib_plusargs::real_arg("temp_c");
+    unit_cap = mosnib_plusargs::real_arg("unit_cap");
+    cap_sigma = mosnib_plusargs::real_arg("cap_sigma");
+    noise = mosnib_plusargs::real_arg("noise");
+    seed = mosnib_plusargs::int_arg("seed");
     seed_streams();
     build_array();
     sigma_ktc = $sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) * alpha / ctot);  // both sides
@@ -194,18 +188,21 @@ module mosnib_analog (
   endfunction
 
   // COMPARATOR
-  // The + input is the N top plate, so a 1 means the input is above the DAC.
-  real vx;
-  real noise_sample;
-  logic decision;
-
-  initial comp = 1'b0;
+  // The + input is the N top plate, so a 1 means the input is above the DAC. Its
+  // inputs are set before the strobe that the comparator takes, in one process,
+  // so that it never reads the previous decision's.
+  real  cmp_vdiff = 0.0;
+  real  cmp_noise = 0.0;
+  logic cmp_strobe = 1'b0;
 
   always @(posedge latch_clk) begin
-    vx = top_plate();
-    noise_sample = (noise != 0.0) ? sigma_cmp * gaussian(COMPARATOR) : 0.0;
-    decision = -vx + vos + noise_sample > 0.0;
-    #2 comp = decision;
+    cmp_vdiff = -top_plate();
+    cmp_noise = (noise != 0.0) ? sigma_cmp * gaussian(COMPARATOR) : 0.0;
+    cmp_strobe = 1'b1;
   end
+
+  always @(negedge latch_clk) cmp_strobe = 1'b0;
+
+  mosnib_comparator comparator (.vdiff(cmp_vdiff), .vnoise(cmp_noise), .strobe(cmp_strobe), .comp);
 
 endmodule

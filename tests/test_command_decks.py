@@ -97,3 +97,23 @@ def test_side_decks_wait_for_a_free_core(tmp_path, monkeypatch):
     assert set(started[2:]) == {tmp_path / "third", tmp_path / "fourth"}
     assert set(logs) == set(benches)
     assert folders["first"] == tmp_path and folders["second"] == tmp_path / "second"
+
+
+def test_header_parameter(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vrefp=1.1\n.param VREFN = 0.7\n")
+    assert command_decks.header_parameter(header, "vrefp") - command_decks.header_parameter(header, "vrefn") \
+        == pytest.approx(0.4)
+    with pytest.raises(DeckError):
+        command_decks.header_parameter(header, "vcmi")
+
+
+def test_plusargs_round_trip(tmp_path):
+    path = tmp_path / "given.plusargs"
+    path.write_text("+alpha=0.97 +seed=3\n+vos=-3.3867e-3\n")
+    parameters = command_decks.read_plusargs(path)
+    assert parameters == {"alpha": 0.97, "seed": 3, "vos": -3.3867e-3}
+    assert command_decks.plusargs(parameters) == ["+alpha=0.97", "+seed=3", "+vos=-0.0033867"]
+    path.write_text("alpha=0.97\n")
+    with pytest.raises(DeckError):
+        command_decks.read_plusargs(path)

@@ -1,13 +1,7 @@
-import os
-import pathlib
-import re
-
 import numpy as np
 import pytest
 
 from mosnib_meas.linearity import dnl_inl, mim_unit_sigma, transitions
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 LSB = 0.8 / 1024
 STEP = LSB / 16
@@ -120,11 +114,3 @@ def test_other_expressions_fail(tmp_path, case):
         kit = small_kit(tmp_path, growth="{1.5e-07+corner_factor*9.5e-08}")
     with pytest.raises(ValueError):
         mim_unit_sigma(kit, 2.0)
-
-
-def test_model_default_is_the_kits():
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
-    default = re.search(r"real\s+cap_sigma\s*=\s*([0-9.eE+-]+)\s*;",
-                        (ROOT / "model/mosnib_analog.sv").read_text())
-    assert default, "no cap_sigma default in the model"
-    assert float(default.group(1)) == pytest.approx(mim_unit_sigma(kit, 2.0), rel=1e-3)

@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,10 +8,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.command_decks import MODEL  # noqa: E402
+from benches.command_decks import DeckError, run_model  # noqa: E402
 from mosnib_meas.linearity import dnl_inl, mim_unit_sigma, transitions  # noqa: E402
 
 UNIT_SIDE_UM = 2.0
+
+# An ideal sampler, the typical attenuation and references, and no noise or
+# comparator offset, so that only the capacitors move the transitions
+IDEAL = {
+    "alpha": 0.97, "vref": 0.4, "vos": 0.0, "noise": 0, "sigma_preamp": 0.0, "sigma_latch": 0.0,
+    "temp_c": 27.0, "unit_cap": 9.24e-15,
+    "gain_narrow": 1.0, "offset_narrow": 0.0, "c2_narrow": 0.0, "c3_narrow": 0.0,
+    "gain_wide": 1.0, "offset_wide": 0.0, "c2_wide": 0.0, "c3_wide": 0.0,
+}
 FULL_SCALE = {0: 0.8, 1: 1.6}
 NAMES = {0: "narrow", 1: "wide"}
 
@@ -27,11 +35,12 @@ def convert(folder, wide, vin, cap_sigma, seed):
     points = folder / f"ramp_{NAMES[wide]}_{seed}.txt"
     codes = folder / f"codes_{NAMES[wide]}_{seed}.txt"
     points.write_text("".join(f"{wide} {value:.9g}\n" for value in vin))
-    command = [str(MODEL), "+run=points", f"+points={points}", f"+codes={codes}", "+noise=0",
-               f"+cap_sigma={cap_sigma:.6g}", f"+seed={seed}"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"the model exited {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+    parameters = {**IDEAL, "cap_sigma": cap_sigma, "seed": seed}
+    try:
+        run_model(["+run=points", f"+points={points}", f"+codes={codes}"], parameters, folder,
+                  folder / f"model_{NAMES[wide]}_{seed}.log", timeout=3600)
+    except DeckError as error:
+        sys.exit(str(error))
     table = np.loadtxt(codes, ndmin=2)
     if table.shape != (vin.size, 5):
         sys.exit(f"{codes}: {table.shape[0]} codes for {vin.size} points")
@@ -45,8 +54,6 @@ def main():
     parser.add_argument("--step", type=float, default=1 / 32, help="ramp step in LSB")
     parser.add_argument("--out", type=Path, default=ROOT / "build/linearity")
     arguments = parser.parse_args()
-    if not MODEL.is_file():
-        sys.exit(f"{MODEL}: no such file, run make build")
     arguments.out = arguments.out.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)
     if "PDK_ROOT" not in os.environ:

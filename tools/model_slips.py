@@ -21,13 +21,15 @@ def main():
     parser.add_argument("run", type=Path, help="convert's run folder at one corner")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
+    # the model runs in its own folder, so its file names must not be relative
+    arguments.out = arguments.out.resolve()
     folders = {name: arguments.run / name for name in convert_bench.BENCHES}
     points = convert_post.main(folders["convert_wide"], folders["convert_narrow"])
     trip = cmp_offset_post.trip_point_v(folders["cmp_offset"])
 
     results = []
     for name, slip in SLIPS.items():
-        parameters = convert_bench.dc_model_parameters(folders)
+        parameters = convert_bench.dc_model_parameters(folders, arguments.run / "header.spice")
         slip(parameters)
         folder = arguments.out / name.replace(" ", "_")
         folder.mkdir(parents=True, exist_ok=True)

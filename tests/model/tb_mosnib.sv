@@ -72,7 +72,7 @@ module tb_mosnib;
     else
       vs = analog.offset_narrow + analog.gain_narrow * level + analog.c2_narrow * level ** 2
            + analog.c3_narrow * level ** 3;
-    code = int'($floor((vs + analog.vos / input_gain(wide)) / lsb(wide) + 512.0));
+    code = int'($floor((vs + analog.comparator.vos / input_gain(wide)) / lsb(wide) + 512.0));
     return (code < 0) ? 0 : (code > 1023) ? 1023 : code;
   endfunction
 
@@ -317,8 +317,8 @@ module tb_mosnib;
       range_change_at(0, 3.0);                // just after the edge that starts cycle 0
       range_change_at(1, 40.0);
       range_change_at(8, 30.0);
-      range_change_at(15, PERIOD / 2.0 - 5.0);  // just before the capture edge
-      range_change_at(15, PERIOD / 2.0 + 5.0);  // just after it
+      range_change_at(15, PERIOD / 2.0 - 12.0);  // just outside the 10 ns setup
+      range_change_at(15, PERIOD / 2.0 + 12.0);  // just outside the 10 ns hold
       range_change_at(15, PERIOD - 5.0);      // just before cycle 0
     end
 
@@ -330,10 +330,11 @@ module tb_mosnib;
     to_boundary();
     hold(1);
 
-    // a pulse across the capture edge: one conversion in the other range
+    // a pulse across the capture edge, outside its setup and hold: one conversion
+    // in the other range
     wait_cycle(15);
-    #(PERIOD / 2.0 - 3.0) range_sel = ~range_sel;
-    #6 range_sel = ~range_sel;
+    #(PERIOD / 2.0 - 12.0) range_sel = ~range_sel;
+    #24 range_sel = ~range_sel;
     to_boundary();
     hold(2);
   endtask
