@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from mosnib_meas.conversions import decode, last_per_point, read_after
+from mosnib_meas.conversions import after_range_change, decode, last_per_point, read_after
 from mosnib_meas.dcfit import fit_errors_lsb, gain_error
 from mosnib_meas.ngspice_io import read_wrdata
 
@@ -36,10 +36,17 @@ def main(wide_folder, narrow_folder):
     narrow_records, narrow_residues, _ = read_deck(narrow_folder)
     if not wide_records or not narrow_records:
         sys.exit("convert: a deck raised no DONE")
-    # A DONE after the wide deck's range change is counted but is no point of either range.
-    kept_wide = [index for index, record in enumerate(wide_records) if record[1] == 1]
-    records = [wide_records[index] for index in kept_wide] + narrow_records
-    residues = [wide_residues[index] for index in kept_wide] + narrow_residues
+
+    # Each deck ends with one point of the other range, the first flagged code after its change.
+    changed = set()
+    for name, deck_records, offset in (("wide", wide_records, 0), ("narrow", narrow_records, len(wide_records))):
+        after = after_range_change(deck_records)
+        flagged = len(deck_records) - after[0] if after else 0
+        if flagged != 1:
+            sys.exit(f"convert: the {name} deck flagged {flagged} codes after its range change, expected 1")
+        changed.add(offset + after[0])
+    records = wide_records + narrow_records
+    residues = wide_residues + narrow_residues
 
     worst = {}
     gains = {}
@@ -52,8 +59,9 @@ def main(wide_folder, narrow_folder):
         if vin.size != 8:
             sys.exit(f"convert: {vin.size} points converted in the {NAMES[wide]} range, expected 8")
         errors = fit_errors_lsb(vin, codes, LSB[wide])
-        for value, code, error in zip(vin, codes, errors):
-            print(f"{NAMES[wide]:6s} {value * 1e3:+8.1f} mV  code {code:4d}  error {error:+.2f} LSB")
+        for index, value, code, error in zip(kept, vin, codes, errors):
+            note = "  after a range change" if index in changed else ""
+            print(f"{NAMES[wide]:6s} {value * 1e3:+8.1f} mV  code {code:4d}  error {error:+.2f} LSB{note}")
         worst[wide] = float(np.max(np.abs(errors)))
         gains[wide] = gain_error(vin, codes, LSB[wide])
 

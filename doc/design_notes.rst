@@ -105,6 +105,49 @@ Logic and co-simulation
   variable; they now read done, track_l, up and dn. Both logic benches hold CLK for 10 us in
   tracking and in the middle of a conversion, and no output moves; tb_reset also resets with
   RANGE = 1, in cycle 1 and in cycle 9, and starts with a 10 ns reset that has no clock edge.
+- **Slack rows blind to the comparator loop.** The flow's rows bounded only the worst setup and hold
+  slack, which track_l sets against its own 5 ns bound, so with comp's input delay deleted they did
+  not move. flow/slack.tcl now prints the worst setup slack of five groups at each corner, and
+  flow/run.sh the worst of the slow and fast corners, each with a row: comp to the SAR registers
+  32.43 ns, RANGE to its capture flop 9.20 ns, RST_N's recovery at the synchronizer's set 9.71 ns
+  (worst at the fast corner, where the flop's clock arrives earlier), the analog controls 2.30 ns
+  against their 5 ns bound, and DOUT and DONE 7.89 ns against 10 ns (``bash flow/run.sh`` on
+  367875f's tree). A sixth row counts what the timer's own constraint check finds (inputs without a
+  delay, endpoints without a check, unclocked registers, loops), and reads 0. Every output is bounded
+  by set_max_delay rather than an output delay, so the check's list of outputs without an output
+  delay is switched off, and an output that loses its bound shows as an unconstrained endpoint. No
+  port is unconstrained by design. A group with no path leaves its figure out, so only its row
+  fails, as not measured. The planted fault flow_comp_unconstrained drops comp's input delays: every
+  slack stays as it was, comp's group has no path, and the count reads 1.
+- **Each group's row shown failing.** ``make sta-slips`` (flow/sta_slips.sh) copies the routed
+  database and times it at the slow and fast corners with one line of the written constraints changed
+  at a time, with no re-route. RANGE's input delay at the whole period, without its 10 ns setup,
+  gives -0.80 ns, and on the rising edge -59.55 ns. The same slip on rst_n gives -0.29 ns, at the
+  fast corner only because the set's recovery requirement is negative at the slow corner, and on
+  the rising edge -59.04 ns. The controls' bound at 1 ns gives -1.70 ns, and an added 4 ns output
+  delay -8.45 ns. The DOUT and DONE bound at 2 ns gives -0.11 ns, and at 1 ns -1.11 ns. Deleting
+  the control or the code bound leaves that group with no path and 25 or 11 unconstrained
+  endpoints (25, because up_dummy is a tie cell with no timing path). An edit that no longer
+  matches the constraints stops the run. These figures are from the routed logic of 367875f.
+- **Receiver timing of DOUT.** The same target reports each output's clock-to-output delay into
+  10 fF with the constraints' derates, and the receiver's setup and hold of DOUT about DONE's rising
+  edge. DOUT follows the rising edge by 1.76 to 2.05 ns at the slow corner (0.58 to 0.68 ns at the
+  fast one), and DONE the falling edge by 1.91 to 2.12 ns (0.61 to 0.67 ns). At 45 % duty the
+  routed setup is 56.11 ns, and the 10 ns bounds alone guarantee 46.25 ns; hold is at least
+  1930.89 ns routed at 55 % duty and 1921.25 ns from the bounds.
+- **Reset values.** tb_reset checked only for unknown outputs. It now also checks every output
+  against its reset value while RST_N is low (top_on 1, track_h and track_l 0, latch_clk 0, up 0,
+  dn all 1, up_dummy 0, dn_dummy 1, DONE 0, DOUT 0), with its own row (11 samples, 0 wrong). The
+  reset script fails on a log with no samples, one with only the count line and one with an error
+  line, each a case in tests/cases/logic_reset.
+- **RANGE cases inside the contract's window.** Some RANGE changes of the logic and model
+  testbenches fell 1 to 5 ns from the capture edge, inside the 10 ns setup and hold that the
+  datasheet allows, where no behaviour is promised. They now sit 12 ns from it, and a guard in the
+  shared harness stops a logic run whose RANGE moves within 10 ns of the capture edge.
+- **An unused check.** benches/cosim_check.sp was run by nothing and needed signoff's header. The
+  convert decks run the same wrapper through cells/logic_io.sp, and their code and DONE rows would
+  catch a wrong bit order, so it was removed. The wrapper's first line now says what it has (one
+  input vector and two output vectors).
 
 Whole converter
 ---------------
@@ -240,6 +283,68 @@ Comparator layout
   both polarities down to 0.1 mV, and the trip point after an opposite decision lies between
   -0.1 and -0.05 mV, against -0.2 to -0.1 mV before (runs at 0.2, 0.1, 0.05 and 0.02 mV of
   overdrive, outside CI).
+- **Unequal supply metal on the loads.** Each load's VDD end ran to the vdd spine on the right, so
+  po's end crossed about 34 um of metal 2 and pn's about 11 um (about 16.5 against 5.4 Ohm), which
+  a capacitance-only extraction cannot show; at the loads' 30 uA that is about 30 uV of input
+  offset. Both VDD ends now take their risers and 22.35 um of metal 2 to the axis, where one metal 1
+  strap joins them and feeds the vdd spine from its middle, so both loads see the same metal to
+  the common point. DRC stays at 0 and LVS matches (``signoff run signoff/comparator.toml --only
+  drc,lvs``, 8a6e90b). The pairs' wiring after the change (``python3 -m mosnib_meas.pair_caps`` on
+  ``signoff extract``), with the couplings to the supplies that the layout script's comments state:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - pair
+       - A / B, fF
+       - difference
+       - to vdd, A / B, fF
+       - to vss, A / B, fF
+     * - inp / inn
+       - 14.39 / 14.41
+       - -0.02 fF, -0.15 %
+       - 0.10 / 0.22
+       - 6.22 / 6.09
+     * - da / db
+       - 19.93 / 19.93
+       - -0.00 fF, -0.01 %
+       - 0.11 / 1.77
+       - 7.03 / 5.42
+     * - po / pn
+       - 18.52 / 18.37
+       - 0.15 fF, 0.79 %
+       - 1.52 / 0.57
+       - 10.11 / 10.95
+     * - xa / xb
+       - 9.01 / 8.99
+       - 0.01 fF, 0.16 %
+       - 0.47 / 0.47
+       - 2.16 / 2.16
+     * - lp / ln
+       - 12.61 / 12.63
+       - -0.01 fF, -0.11 %
+       - 2.79 / 2.80
+       - 1.77 / 1.77
+     * - rp / rn
+       - 12.86 / 12.87
+       - -0.00 fF, -0.03 %
+       - 2.24 / 2.24
+       - 2.07 / 2.08
+     * - outp / outn
+       - 14.00 / 14.02
+       - -0.01 fF, -0.10 %
+       - 3.15 / 3.43
+       - 4.14 / 3.88
+
+  Only po changes (18.54 to 18.52 fF, its coupling to vdd 1.58 to 1.52 fF). The pairs' totals
+  match, but the supplies are a mirror pair of spines as well, so each left net has vss beside it
+  and each right net vdd: da and db split 0.11 and 1.77 fF to vdd, and a supply step reaches them
+  partly as a differential one. The latch's ABBA order leaves po about 0.15 fF more wiring than pn
+  and moves the trip point by about 0.07 mV; the earlier comment that both sides see the same
+  neighbours was wrong and is corrected. The shorted dummies of the input pair keep their junctions
+  on da and db in the extraction, which the design review of the repaired converter found counts
+  da's junction area twice and moves the noise from 144.3 to 143.5 uV at tt (its run, with the
+  duplicate removed by hand); it is left as drawn.
 
 The comparator's figures before and after the mirror wiring, on the extraction (``signoff sim``
 of each bench on a tree of each layout; cmp_delay in the comparator's configuration, the others in
@@ -705,20 +810,52 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
   point, and the model adds vos = -trip to the same difference. The code row allows one code,
   because a point within about half an LSB of a transition can differ by one. The residue row
   compares the top plates after the last decision, N less P, with the model's at the transistors'
-  code, each less its own trip point. With the mirror-wired comparator the offset deck's trip point is
-  -0.0005 to -0.0007 mV, the codes agree at all 16 points at every corner, and the residues differ
-  by at most 2 uV against the row's 0.1 mV.
+  code, each less its own trip point. Figures at each corner are in the datasheet.
+- **Offset read off a grid.** The offset deck moved a ramp by 0.15 mV a strobe and returned the
+  midpoint of two strobes, so every sample read n x 0.15 - 0.0005 mV and the nominal trip point
+  handed to the model read -0.0005 mV. It now bisects a DC input over +-16 mV in 12 halvings, to a
+  7.8 uV bracket. Each trial is a short transient after alterparam and reset, with one history
+  strobe at -20 mV (which must decide 0) before the trial strobe at 8 MHz, and four check decisions
+  at +-0.05 and +-0.2 mV about the trip point follow. The post fails on a trial that was not
+  measured, a step off its bracket's midpoint, a history decision of 1, an input not applied or a
+  check that disagrees with the trip point. On the same 30 seeds at tt (``signoff sim
+  signoff/mosnib.toml cmp_offset --corner tt --samples 30 -j 2``, the ramp from a copy of the old
+  deck) the sigma is 2.271 mV against the ramp's 2.290 mV, and the samples' mean -0.097 mV against
+  -0.101 mV, which carries a sampling error of about 0.41 mV and bounds nothing. The mean offset is
+  the nominal trip point (``--samples 0``): -0.059 mV at tt, -0.051 mV at ss_cold and -0.059 mV at
+  ff_hot, against the ramp's -0.0005, -0.0007 and -0.0004 mV. A sample costs 7.4 CPU-seconds
+  against 38.0. Ramp and search differ by 0.065 mV rms over the 30 samples and by 0.20 mV at most
+  (sample 5); on that sample a history strobe just under the trip point instead of at -20 mV moves
+  the result by 0.05 mV. These runs were on the tree of 82a383a before its commit.
+- **A model offset that nothing exercised.** Every nominal run trips within tens of uV, so a sign
+  slip where the model's comparator adds its offset moved no code. The model's comparator is now a
+  module of its own (model/mosnib_comparator.sv), and a small harness decides with it alone. The
+  bench offset_agree runs the offset search on two fixed mismatch samples, and its post hands the
+  harness vos = -trip and compares its decisions on all 16 trials with the transistors', on the very
+  netlist whose trip point was found (the kit draws mismatch in netlist order, so another deck's
+  sample would be another comparator). Seeds 1 and 2 trip at +3.387 and -2.160 mV and agree on every
+  trial; with the sign flipped (the planted fault model_offset_sign) they differ on 8 and 6. A
+  second row fails when a sample's trip point is under 1 mV. signoff asks for two samples or more,
+  so both rows take two.
+- **Parameters that never reached the model.** The model kept a default for every plusarg, so a
+  model that ignored +alpha passed every row. Every parameter is now required (a missing one stops
+  the model with its name), and the model prints each as it reads it. The model and convert
+  benches pass all 18 and fail when an echoed value is missing, doubled or off by more than 1e-8
+  relative; the logic bench and ``make model-test`` pass tests/model/typical.plusargs, and ``make
+  linearity`` names its own ideal set. A test drops one plusarg and expects the model to stop. The
+  model bench now also runs the offset deck at its corner and passes its trip point, which moves
+  the tt SNDR from 59.52 and 59.71 dB to 59.60 and 59.55 dB; with vos at 0 the codes are those of
+  before.
 - **Slips that the rows must see.** ``make model-slips`` reruns convert's model on a finished run
-  with the attenuation at 0.5 and with the offset's sign flipped. On a tt run of the tree before the
-  mirror wiring (trip point -0.15 mV) the code row read 1 LSB in both cases, as the
-  review found, and the residue row 0.296 and 0.301 mV, above its 0.1 mV limit. On the tt run of
-  217ffe3 the attenuation reads 0.324 mV and the flipped offset 0.002 mV: the comparator now trips
-  at -0.0005 mV, so a sign slip moves the model by 1 uV and cannot matter.
+  with the attenuation at 0.5 and with the offset's sign flipped. On a convert run at tt of the
+  tree of 82a383a before its commit, the attenuation reads 1 LSB and 0.324 mV of residue, and the
+  flipped offset 1 LSB and 0.118 mV, so at a trip point of -0.059 mV the residue row catches the
+  sign slip narrowly, and the agreement row above catches it by several decisions.
 - **Capacitor matching.** The kit's cap_mim_m3_1 draws each instance with a relative sigma of
   sw_mm_cmim / sqrt(wc lc), where wc and lc are the drawn sides plus the edge growth
   sw_cap_mim_dw. With sw_mm_cmim = 4.7e-3 um and 0.15 um of growth, the 2 um unit has 0.2186 % at
-  tt, 0.2094 % at ss_cold (capacitors high) and 0.2287 % at ff_hot (low). The model's default and
-  ``make linearity`` read the nominal value from the kit, and the model bench takes the corner's
+  tt, 0.2094 % at ss_cold (capacitors high) and 0.2287 % at ff_hot (low). tests/model/typical.plusargs
+  and ``make linearity`` name the nominal value from the kit, and the model bench takes the corner's
   value from its array deck. In the kit this term is active only in mismatch samples: a plain
   corner run holds every unit at nominal, and every fixed-seed mismatch sample of a bench that holds
   cdac varies its units. ``make linearity`` (six seeds a range, ramp step 1/32 LSB, noise off):

@@ -7,6 +7,7 @@ SHORT_BENCHES := startup switch_ron boot_stress sampler sampler_narrow cmp_noise
 JOBS ?= 4
 
 .PHONY: crossings crossings-convert sampler-comparator mismatch linearity input-charge source-resistance model-slips
+.PHONY: routed-delays routed-timing
 
 # each block's shortest bench at every crossing, then the converter, whose shortest bench is convert
 crossings: build
@@ -44,3 +45,16 @@ linearity: build
 CONVERT_RUN ?= build/signoff/mosnib.sim.convert/spec/convert/$(CORNER)
 model-slips: build
 	$(PYTHON) tools/model_slips.py $(CONVERT_RUN) --out build/runs/model-slips
+
+# the routed logic's slow-corner output delays into cells/logic_io.sp, after make flow
+routed-delays:
+	$(PYTHON) tools/routed_delays.py
+
+# the converter at ss_cold with those delays on every logic output and CLK at 45 % duty,
+# and the charge that the MSB driver passes from VREFP to VREFN as up and dn overlap
+ROUTED := build/runs/routed-timing/spec
+routed-timing: build
+	-signoff sim $(OUTSIDE) convert_routed capdrv_overlap --corner ss_cold -j 1 --out build/runs/routed-timing
+	@cat $(ROUTED)/table.md
+	@grep -E "^(wide|narrow) |_ua =|_delay_|done_count|err_" $(ROUTED)/convert_routed/ss_cold/command.log
+	@grep -E "^overlap_" $(ROUTED)/capdrv_overlap/ss_cold/run.log

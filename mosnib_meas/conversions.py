@@ -77,6 +77,11 @@ def last_code_per_point(records, wide, tolerance=1e-6):
     return inputs, codes
 
 
+def after_range_change(records):
+    """Indices into records of the conversions whose range differs from the record before."""
+    return [index for index in range(1, len(records)) if records[index][1] != records[index - 1][1]]
+
+
 def read_after(time, signal, instants, delay):
     """signal at delay after each instant, interpolated between samples."""
     return np.interp(np.asarray(instants, dtype=float) + delay, time, signal)

@@ -1,7 +1,14 @@
 import numpy as np
 import pytest
 
-from mosnib_meas.conversions import CLOCK_PERIOD, decode, last_code_per_point, last_per_point, read_after
+from mosnib_meas.conversions import (
+    CLOCK_PERIOD,
+    after_range_change,
+    decode,
+    last_code_per_point,
+    last_per_point,
+    read_after,
+)
 
 STEP = 31.25e-9
 PERIOD = 2e-6
@@ -113,3 +120,18 @@ def test_read_after_interpolates_at_the_delay():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     ramp = 10 * time
     assert np.allclose(read_after(time, ramp, [0.5, 1.25], 0.5), [10.0, 17.5])
+
+
+def test_first_flagged_code_after_a_range_change():
+    # the first conversion in the new range raises no DONE
+    conversions = [(0.7, 1, 960, False), (0.7, 1, 961, True), (0.3, 1, 700, True), (0.3, 0, 900, False),
+                   (-0.3, 0, 128, True)]
+    records = decode(*waveforms(conversions))
+    assert after_range_change(records) == [2]
+    assert records[2][1:] == (0, pytest.approx(-0.3), 128)
+
+
+def test_no_range_change():
+    records = [(1.0, 1, 0.2, 10), (2.0, 1, -0.1, 5)]
+    assert after_range_change(records) == []
+    assert after_range_change([]) == []
