@@ -83,22 +83,29 @@ def edges(time, signal, threshold, rising=True):
     return time[index]
 
 
-def timing_plot(convert_run, out, label, setup_ns, hold_ns):
-    """CLK, RANGE, DOUT and DONE around the wide deck's change to the narrow range."""
+def timing_plot(convert_run, out, label):
+    """RST_N's release, and CLK, RANGE, DOUT and DONE around the wide deck's change to the narrow range."""
     columns = read_wrdata(convert_run / "convert_wide" / "timing.txt", columns=12)
     time = columns[0] * 1e6
     names = ("CLK", "RST_N", "RANGE", "DOUT9", "DOUT0", "DONE")
     traces = dict(zip(names, columns[1::2]))
     threshold = 0.5 * float(np.max(traces["CLK"]))
+    conversion = 16 * 0.125
+    release = edges(time, traces["RST_N"], threshold)[0]
     change = edges(time, traces["RANGE"], threshold, rising=False)[0]
     done = edges(time, traces["DONE"], threshold)
     capture = done[done > change][0]
     earlier = done[done < change][-1]
-    shown = ("CLK", "RANGE", "DOUT9", "DOUT0", "DONE")
+    first = done[0]
+    skipped = not np.any((done > capture + 0.01) & (done < capture + conversion - 0.01))
+    if not skipped:
+        raise ValueError("the run raised DONE in the first conversion after its range change")
+    after_reset = first - release
+    shown = ("CLK", "RST_N", "RANGE", "DOUT9", "DOUT0", "DONE")
     row = {name: 1.2 * (len(shown) - 1 - index) for index, name in enumerate(shown)}
 
-    figure, axes = plt.subplots(1, 2, figsize=(2 * SIZE[0], 1.3 * SIZE[1]), gridspec_kw={"width_ratios": [3, 2]})
-    windows = ((earlier - 0.3, capture + 2.1), (earlier - 0.17, earlier + 0.17))
+    figure, axes = plt.subplots(1, 3, figsize=(2.6 * SIZE[0], 1.4 * SIZE[1]), gridspec_kw={"width_ratios": [2, 3, 2]})
+    windows = ((release - 0.5, first + 0.3), (earlier - 0.3, capture + 2.1), (earlier - 0.17, earlier + 0.17))
     for axis, (start, stop) in zip(axes, windows):
         kept = (time >= start) & (time <= stop)
         for name in shown:
@@ -110,24 +117,33 @@ def timing_plot(convert_run, out, label, setup_ns, hold_ns):
         axis.set_xlabel("time (us)")
         axis.grid(alpha=0.3, axis="x")
 
+    # reset release, and the first DONE one conversion later
+    reset = axes[0]
+    reset.axvline(release, color="tab:red", linewidth=0.8)
+    reset.text(release + 0.04, row["RST_N"] + 0.75, f"RST_N released at {release:.3f} us", fontsize=7,
+               color="tab:red")
+    reset.text(first, row["DONE"] + 0.75, f"first DONE {after_reset:.3f} us later", ha="right", fontsize=7)
+    reset.set_title("reset release: no DONE for the first conversion", fontsize=9)
+
     # RANGE taken at the falling edge of cycle 15, no DONE for the next conversion
-    whole = axes[0]
+    whole = axes[1]
     whole.axvline(capture, color="tab:red", linewidth=0.8)
-    whole.text(capture + 0.04, row["RANGE"] + 0.75, f"RANGE taken here: setup {setup_ns:g} ns, hold {hold_ns:g} ns",
-               fontsize=7, color="tab:red")
+    whole.text(capture + 0.04, row["RANGE"] + 0.75,
+               f"RANGE taken here, {1e3 * (capture - change):.0f} ns after it changed", fontsize=7,
+               color="tab:red")
     whole.text(capture + 2.0, row["DONE"] + 0.75, "first conversion in the new range: no DONE", ha="right",
                fontsize=7)
+    whole.set_title("a DONE, RANGE changing mid-conversion, the last wide DONE, then none", fontsize=9)
 
     # DOUT loads half a cycle ahead of DONE
-    zoom = axes[1]
+    zoom = axes[2]
     clock = edges(time, traces["CLK"], threshold)
     loaded = clock[clock < earlier][-1]
     zoom.annotate("", xy=(loaded, row["DONE"] + 0.85), xytext=(earlier, row["DONE"] + 0.85),
                   arrowprops={"arrowstyle": "<->", "linewidth": 0.7})
-    zoom.text(0.5 * (loaded + earlier), row["DONE"] + 0.9, f"DOUT to DONE {1e3 * (earlier - loaded):.1f} ns",
+    zoom.text(0.5 * (loaded + earlier), row["DONE"] + 0.9, f"CLK rise to DONE {1e3 * (earlier - loaded):.1f} ns",
               ha="center", va="bottom", fontsize=7)
-    whole.set_title("a DONE, RANGE changing mid-conversion, the last wide DONE, then none", fontsize=9)
-    zoom.set_title("cycle 15: DOUT loads at its rising edge, DONE at its falling one", fontsize=9)
+    zoom.set_title("cycle 15: DOUT at the rising edge, DONE at the falling", fontsize=9)
     figure.suptitle(f"Converter timing at 8 MHz, convert bench, transistors and logic ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "timing.png", dpi=110)
@@ -140,16 +156,13 @@ def main():
     parser.add_argument("--cmp-noise-run", type=Path, required=True, help="a cmp_noise run folder")
     parser.add_argument("--linearity-run", type=Path, required=True, help="make linearity's folder")
     parser.add_argument("--convert-run", type=Path, required=True, help="a convert bench's run folder")
-    parser.add_argument("--range-setup-ns", type=float, default=10.0)
-    parser.add_argument("--range-hold-ns", type=float, default=10.0)
     parser.add_argument("--label", default="tt", help="the run named in the titles")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
     spectrum_plot(arguments.model_run, arguments.out, arguments.label)
     linearity_plot(arguments.linearity_run, arguments.out)
     noise_plot(arguments.cmp_noise_run, arguments.out, arguments.label)
-    timing_plot(arguments.convert_run, arguments.out, arguments.label, arguments.range_setup_ns,
-                arguments.range_hold_ns)
+    timing_plot(arguments.convert_run, arguments.out, arguments.label)
 
 
 if __name__ == "__main__":
