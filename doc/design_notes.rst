@@ -536,8 +536,8 @@ crossing corners, the ideal-code sampler benches and a mismatch row. Every figur
 Crossings: ff_hot_lowv is ff at 1.71 V and 85 C with res and cap low; ss_cold_passive_low is ss at
 1.71 V and -40 C with res and cap low; ff_hot_passive_high is ff at 1.89 V and 85 C with res and
 cap high. Each block's shortest bench ran once at each (``make crossings``, the comparator on its
-extraction; the sampler benches ran at reltol = 1e-4, before they moved to 1e-5), and the converter,
-whose one bench is convert, ran at each (``make crossings-convert``).
+extraction), and the converter, whose one bench is convert, ran at each (``make
+crossings-convert``), both on a clean clone of e17f1c9.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +560,7 @@ whose one bench is convert, ran at each (``make crossings-convert``).
    * - bias, startup
      - tail ratio (0.9 to 1.1)
      - 1.0000
-     - 1.0001
+     - 1.0000
      - 1.0000
    * - bootgate, boot_stress
      - largest Vgs, Vgd, Vds, V (at most 1.98)
@@ -584,33 +584,38 @@ whose one bench is convert, ran at each (``make crossings-convert``).
      - 79, 4.7 %
    * - comparator, cmp_noise
      - noise, uV rms (at most 250)
-     - 169.3
-     - 138.3
-     - 148.2
+     - 163.6
+     - 135.8
+     - 144.3
    * - comparator, cmp_delay
      - decision time, ns (at most 15), worst of Vcmi 0.85, 0.9, 0.95 V
-     - 1.14
-     - 1.81
-     - 0.96
+     - 1.20
+     - 2.03
+     - 1.01
    * - preamp, preamp_op
      - Vds - Vdsat, mV (at least 50); gain (at least 6)
      - 164; 10.7
      - 98; 9.9
      - 194; 11.9
    * - converter, convert
-     - DC error 1.6 Vpp, 0.8 Vpp, LSB (at most 1.5); DONE pulses (30)
-     - 0.30, 0.40; 30
-     - 0.53, 0.48; 30
-     - 0.30, 0.48; 30
+     - DC error 1.6 Vpp, 0.8 Vpp, LSB (at most 1.5); DONE pulses (16)
+     - 0.297, 0.396; 16
+     - 0.534, 0.396; 16
+     - 0.297, 0.396; 16
+   * - converter, convert
+     - model against transistors, LSB (at most 1); residue, mV (at most 0.1)
+     - 0; 0.003
+     - 0; 0.001
+     - 0; 0.001
    * - converter, convert
      - VREFP sink under reset, converting, uA
-     - 5.44, 2.92
-     - 4.30, 1.82
-     - 4.60, 0.92
+     - 5.44, 2.99
+     - 4.30, 1.88
+     - 4.60, 1.01
 
-The lowest SFDR (99.3 dB, 0.8 Vpp) and the highest comparator noise (169.3 uV) both come with the
+The lowest SFDR (99.3 dB, 0.8 Vpp) and the highest comparator noise (163.6 uV) both come with the
 low supply at ff_hot, and the slowest decision and the smallest headroom with ss transistors and
-low passives. The noise reads 1.9 uV above the locked ff_hot's and the headroom 0.6 mV under the
+low passives. The noise reads 1.5 uV above the locked ff_hot's and the headroom 0.6 mV under the
 locked ss_cold's, both with wide margins to their limits, so no crossing became a row.
 
 Mismatch: ``make mismatch`` runs convert at tt with five fixed-seed mismatch samples of every
@@ -881,41 +886,38 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
 
 The model's planted fault: the architecture put the fault in the bootstrap capacitor at a tenth of its size
 and asked for a schematic run that drops sndr_narrow at least 5 dB under 55 dB at every corner
-first. The runs below are the model bench of eaa3873 (with the former fixed 80 uV latch term), or
-its tone deck alone where noted, on a patched copy of the tree, the comparator extracted and every
-other block schematic.
+first. The fault's own figures at each corner come from CI's fault run. The other slips below are
+``make model-fault-slips``, which applies each patch of runs/slips to a clean clone of 82a383a and
+runs the whole model bench at tt and ff_hot, the comparator extracted and every other block
+schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - slip
-     - tt
-     - ss_cold
-     - ff_hot
-   * - bootstrap capacitor at a tenth (w = l = 3.8 um), sndr_narrow, dB
-     - 59.47
-     - 33.97
-     - 58.99
-   * - bootstrap capacitor at a thirtieth (2.2 um), tone deck c3 narrow, 1/V^2
-     - -0.548 (HD3 -34 dBc)
+   * - slip (runs/slips)
+     - sndr_narrow, tt, dB
+     - sndr_narrow, ff_hot, dB
+     - sampler c3, 0.8 Vpp, tt / ff_hot, 1/V^2
+   * - bootstrap capacitor at a thirtieth (w = l = 2.2 um), boot_cap_thirtieth
+     - 33.60
+     - 59.21
+     - -0.528 / -0.0053
+   * - bootstrap capacitor at a hundredth (1.2 um), boot_cap_hundredth
+     - 24.33
+     - 59.17
+     - -1.62 / -0.0063
+   * - bootstrap capacitor's bottom plate on ground (no boost), boot_cap_grounded
+     - 24.46
+     - 56.84
+     - -1.51 / -0.028
+   * - input legs at a hundredth of their width, floored at 0.42 um, leg_width_hundredth
+     - 59.56
+     - 59.04
+     - -1.1e-4 / -5.7e-5
+   * - constant-gm resistor ten times long, bias_resistor_tenfold
+     - 56.73 (noise 224.9 uV)
+     - 56.58 (noise 252.0 uV)
      - 
-     - -0.0053 (HD3 -74 dBc)
-   * - bootstrap capacitor at a hundredth (1.2 um), tone deck c3 narrow, 1/V^2
-     - -1.67 (HD3 -24 dBc)
-     - 
-     - -0.0063 (HD3 -73 dBc)
-   * - bootstrap capacitor's bottom plate on ground (no boost), tone deck c3 narrow
-     - -1.56 (HD3 -25 dBc)
-     - 
-     - -0.029 (HD3 -60 dBc)
-   * - input-leg width at a hundredth, tone deck c3 narrow
-     - -1.1e-4
-     - 
-     - -5.7e-5
-   * - constant-gm resistor ten times long, cmp_noise, uV rms
-     - 
-     - 
-     - 258 (SNDR about 57 dB)
 
 At ff_hot the input legs see 1.89 V of gate drive even without a boost and a low threshold, so no
 single slip of the sampling network that we tried distorts there, and the noise path needs a far

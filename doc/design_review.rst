@@ -371,3 +371,144 @@ come from ``.ci/run`` on a clean clone of 217ffe3 (on cores 2 to 7); the others 
        same commit on cores 2 to 7 took 45.3 minutes (233.5 CPU-minutes, 29.2 over 8 cores). The
        run of 8c3a7f4 on all eight cores passed its rows in 27.9 minutes and read SIGNOFF PASS in
        35.8 minutes in all, over the 30-minute aim, listed in signoff/pending
+
+Review of the repaired converter
+--------------------------------
+
+The repaired converter (4697448) was read as at a design review: the drawn comparator with offset
+searches of its own, the logic and flow with static-timing probes and a patched constraint file,
+the model with patched copies and an FFT of its own, and the documents against a clean-clone CI
+run. A reading of the changed architecture added B1 to B5, of which B1 and B3 concern these checks
+(B2, B4 and B5 belong to the second speed setting). Figures name their run; "CI" is the clean-clone
+``.ci/run`` recorded under Timed benches in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - X1
+     - The offset bench read a 0.15 mV grid as its trip point, so every sample read n x 0.15 -
+       0.0005 mV and the model was handed -0.0005 mV.
+     - high
+     - Bisection of a DC input to a 7.8 uV bracket, with alterparam and reset between short
+       transients and one history strobe at -20 mV before each trial; the mean offset from the
+       nominal runs.
+     - cmp_offset (offset_sigma) at tt with 30 samples; the nominal trip at each corner
+     - yes: sigma 2.271 mV against the ramp's 2.290 mV on the same 30 seeds, 7.4 CPU-seconds a
+       sample against 38.0; nominal trip -0.059, -0.051 and -0.059 mV at tt, ss_cold and ff_hot
+       (runs on the tree of 82a383a, design notes, Model)
+   * - X2, B1
+     - A sign slip in the model's comparator offset moved nothing, and a mismatch sample of another
+       deck would be another comparator.
+     - high
+     - The model's comparator is its own module; offset_agree reruns the search on two fixed
+       mismatch samples and replays every trial through it with vos = -trip; a second row fails
+       when a sample's trip point is under 1 mV.
+     - rows model_offset_agreement and model_offset_sample; the planted fault model_offset_sign
+     - yes: samples 1 and 2 trip at +3.387 and -2.160 mV and agree on all 16 trials; with the sign
+       flipped they differ on 8 and 6 (design notes, Model)
+   * - X3, B3
+     - A model that ignored a plusarg kept a default that passed every row.
+     - medium
+     - Every parameter required and echoed; the model and convert benches compare the echo with
+       what they passed; the logic bench, model-test and linearity name theirs.
+     - tests/test_model.py (one plusarg dropped stops the model), tests/test_command_decks.py (a
+       differing echo fails)
+     - yes, tests pass
+   * - X4
+     - The flow's rows did not move with comp's input delay deleted.
+     - high
+     - The worst setup slack of five groups and the timer's unconstrained count, each a row.
+     - rows logic_comp_slack, logic_range_slack, logic_reset_slack, logic_control_slack,
+       logic_code_slack and logic_unconstrained; the planted fault flow_comp_unconstrained;
+       ``make sta-slips``
+     - yes: 32.43, 9.20, 9.71, 2.30 and 7.89 ns and 0 unconstrained (``bash flow/run.sh`` on
+       367875f); the fault leaves comp's group with no path and the count at 1; each group's row
+       goes negative or missing on its own constraint slip (design notes, Logic and co-simulation)
+   * - X5
+     - No analog bench saw the logic's routed timing or the 45 % duty cycle, and capdrv has no
+       break-before-make.
+     - medium
+     - tools/routed_delays.py writes the routed slow-corner delay of every logic output into
+       cells/logic_io.sp; ``make routed-timing`` converts at ss_cold with those delays and CLK at
+       45 % duty, and capdrv_overlap measures the charge passed from VREFP to VREFN as up and dn
+       overlap.
+     - the recorded run
+     - yes: the 16 codes equal the normal ss_cold run's and the reference currents move by 2 nA at
+       most; the routed skew breaks before it makes in every group (0.11 to 0.53 ns), and passes
+       0.12 fC at ss_cold against 39 fC at 0.5 ns of overlap, so capdrv is unchanged (tree of
+       e17f1c9 before its commit)
+   * - X6
+     - No code after a range change was converted on transistors.
+     - medium
+     - Each convert deck changes range in conversion 7 and converts a DC point of the other range in
+       conversion 9, its first flagged code.
+     - done_pulses, dc_error_wide, dc_error_narrow and model_agreement at every corner
+     - yes: codes 72 and 106 after the change, their ideal, at every corner; 16 DONE pulses from 20
+       conversions (CI)
+   * - X7
+     - Recorded results came from older trees, and some runs had no patch or target.
+     - medium
+     - Every record rerun by its make target, naming its commit; the design slips as patches in
+       runs/slips with ``make lsb-swap`` and ``make model-fault-slips``.
+     - the run records in the design notes
+     - RECORDS-X7
+   * - X8
+     - The datasheet lacked the area, the setup at 45 % duty, the output delays and RANGE's hold
+       after DONE, and gave a settling claim with no run and two sign conventions.
+     - medium
+     - Each figure stated from a run or removed; the area as drawn parts plus an estimate.
+     - reading the datasheet
+     - yes
+   * - X9
+     - Wording that names the plan or reviewers, and checks skipped without saying so.
+     - low
+     - Restated; the README says that DRC runs without antenna and density rules, and the datasheet
+       why offset sigma is at tt only.
+     - reading
+     - yes
+   * - X10
+     - A listed miss rested on a run with a make convert beside it.
+     - low
+     - Timed again on a quiet machine, with the total CPU time.
+     - the timed clean-clone runs
+     - TIMING-X10
+   * - X11
+     - The reset script passed empty and erroneous logs, tb_reset checked only unknown values,
+       RANGE cases sat inside the 10 ns window, and cosim_check.sp ran nowhere.
+     - low
+     - The script fails on those logs; reset values checked under reset with their own row; RANGE
+       cases 12 ns from the edge with a guard; the wrapper's comment corrected; cosim_check.sp
+       removed.
+     - tests/test_logic.py; the row logic_reset_values
+     - yes, tests pass and the row reads 0
+   * - X12
+     - po's VDD end ran 34 um of metal 2 against pn's 11 um, and the layout comments claimed equal
+       neighbours.
+     - low
+     - Both VDD ends run 22.35 um of metal 2 to one strap on the axis; the comments state each
+       pair's supply couplings and the latch order's 0.07 mV.
+     - the pair table; cmp_offset; DRC and LVS
+     - yes: DRC 0 and LVS match; only po's wiring moves (18.54 to 18.52 fF) (design notes,
+       Comparator layout)
+   * - X13
+     - The latch-noise derivation took 53.4 fC/V with gm near 1.5 mS for 47 ps, and no temperature.
+     - low
+     - benches/latch_window.sp measures the window and the gm integral at each corner; the estimate
+       restated at each corner, the largest used.
+     - ``signoff sim runs/outside_ci.toml latch_window --schematic``
+     - yes: 60.4 ps and 49.6 fC/V at tt, 0.72, 0.61 and 0.80 mV at tt, ss_cold and ff_hot; the model
+       takes 0.80 mV (design notes, Model)
+   * - X14
+     - signoff labels every comparator row "met on the schematic".
+     - low
+     - No key changes the label, so a pending row starting with "tool:" and
+       tools/check_extracted_runs.py after the sign-off.
+     - .ci/run's check and its tests
+     - yes: CHECK-X14

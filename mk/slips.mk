@@ -21,3 +21,9 @@ model-fault-slips: build
 .PHONY: sta-slips
 sta-slips:
 	bash flow/sta_slips.sh
+
+# the preamp's loads at a tenth of their length, schematic and layout together;
+# cmp_noise is the first bench that the model depends on
+.PHONY: preamp-short-loads
+preamp-short-loads: build
+	bash tools/run_patched.sh tests/faults/preamp_short_loads.patch signoff/mosnib.toml cmp_noise tt,ss_cold,ff_hot $(SLIP_RUNS)/preamp_short_loads

@@ -22,7 +22,7 @@ SystemVerilog model whose parameters are simulated at each corner (see Sources).
 | VINP, VINN | analog in | differential input, common mode 0.9 V ± 50 mV, full scale 0.8 Vpp or 1.6 Vpp differential; 9.7 pF a side while tracking in the 0.8 Vpp range, 4.8 pF in the 1.6 Vpp range (see Input) |
 | CLK | digital in | 8 MHz, duty cycle 45 to 55 %, 16 cycles a conversion, both edges used |
 | RST_N | digital in | asynchronous reset, active low; release 10 ns from a CLK falling edge; see Power-up |
-| RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; taken at the falling edge of cycle 15 for the next conversion, setup and hold 10 ns |
+| RANGE | digital in | 0 selects 0.8 Vpp, 1 selects 1.6 Vpp; taken at the falling edge of cycle 15 for the next conversion, setup and hold 10 ns; that edge also raises DONE, so RANGE must be held 10 ns after DONE's rising edge is launched |
 | DOUT[9:0] | digital out | offset binary code (512 at zero input), registered, timed into 10 fF |
 | DONE | digital out | one-cycle pulse marking a valid DOUT, timed into 10 fF |
 
@@ -47,18 +47,23 @@ loading to DONE rising.
 | latency | 11.5 cycles from the sampling instant to DONE's rising edge | |
 | DONE rising | falling edge of cycle 15 | |
 | DONE falling | falling edge of cycle 0 | high for exactly one cycle |
-| setup of DOUT before DONE rises | half a cycle, 62.5 ns at 8 MHz and 50 % duty | capture DOUT on DONE's rising edge |
-| hold of DOUT after DONE rises | 15.5 cycles, 1937.5 ns at 8 MHz | |
-| RANGE setup and hold to the falling edge of cycle 15 | 10 ns, 10 ns | |
+| CLK rising to DOUT, into 10 fF | 1.76 to 2.05 ns (slow corner), 0.58 to 0.68 ns (fast); at most 10 ns by the constraints | routed logic |
+| CLK falling to DONE rising, into 10 fF | 1.91 to 2.12 ns (slow corner), 0.61 to 0.67 ns (fast); at most 10 ns by the constraints | routed logic |
+| setup of DOUT before DONE rises | at least 56.1 ns routed at 45 % duty (46.25 ns from the 10 ns bounds alone); 62.5 ns at 50 % duty less the delays above | capture DOUT on DONE's rising edge |
+| hold of DOUT after DONE rises | at least 1930.9 ns routed at 55 % duty (1921.25 ns from the bounds) | |
+| RANGE setup and hold to the falling edge of cycle 15 | 10 ns, 10 ns | DONE rises on that edge, so hold RANGE at least 10 ns after it |
 | RST_N release to a CLK falling edge | 10 ns setup, 10 ns hold | assertion is asynchronous |
 | CLK duty cycle | 45 to 55 % | the logic is timed with 6.25 ns lost between opposite edges |
 | DOUT and DONE load | at most 10 fF | timed by the flow at both corners |
 | first conversion after reset or a RANGE change | no DONE | the bootstrap capacitors may not be charged |
 
-The logic bench checks these on the real logic driving the model: at least 60 ns of DOUT setup, at
+The output delays and the setup and hold about DONE come from static timing of the routed logic
+(`make sta-slips`, on the routed logic of 367875f, with the flow's 5 % derate). The logic bench
+checks the rest on the real logic driving the model at 50 % duty: at least 60 ns of DOUT setup, at
 least 15 cycles of hold, a one-cycle DONE, the DONE rules after reset and after RANGE changes at
-several phases of a conversion (5 ns either side of the capture edge among them), and CLK held for
-10 us in tracking and in the middle of a conversion with no output moving.
+several phases of a conversion (12 ns either side of the capture edge among them, outside its setup
+and hold), and CLK held for 10 us in tracking and in the middle of a conversion with no output
+moving.
 
 ## Power-up
 
