@@ -417,12 +417,12 @@ Conversions
   post failed. Conversions are grouped by a 1 uV tolerance, and a test holds that case.
 - **Two LSB drivers swapped (recorded run outside CI).** Swapping the drivers of bits 0 and 1
   cannot give more than 1.5 LSB on any set of points, because code 4k + 1 then never appears and
-  a point is off by one code at most; a run at tt read 0.71 LSB (0.8 Vpp) and 1.07 LSB (1.6 Vpp),
-  as predicted. Swapping the drivers of bits 1 and 2 (the up and dn inputs of xdrvp1/xdrvp2 and
-  xdrvn1/xdrvn2 in cells/sampler.sp, on a copy of the tree) read 2.02 LSB in the 1.6 Vpp range and
-  2.07 LSB in the 0.8 Vpp range at tt, so the new points catch it. These runs and the unchanged
-  converter's 0.30 and 0.40 LSB beside them were made with the comparator's schematic, before it
-  was drawn; on the extraction the unchanged converter reads 0.53 and 0.48 LSB.
+  a point is off by one code at most, so the points are checked against a swap of bits 1 and 2.
+  ``make lsb-swap`` applies runs/slips/lsb_drivers_swapped.patch (the up and dn inputs of
+  xdrvp1/xdrvp2 and xdrvn1/xdrvn2 in cells/sampler.sp exchanged) to a clean clone of e17f1c9 and
+  runs convert at tt: 2.019 LSB in the 1.6 Vpp range and 2.072 LSB in the 0.8 Vpp range against
+  the 1.5 LSB limit, the model 2 codes off and the residues 1.498 mV apart, so the DC points, the
+  agreement and the residue rows all catch it.
 
 Sampler with the comparator
 ---------------------------
@@ -618,8 +618,10 @@ low supply at ff_hot, and the slowest decision and the smallest headroom with ss
 low passives. The noise reads 1.5 uV above the locked ff_hot's and the headroom 0.6 mV under the
 locked ss_cold's, both with wide margins to their limits, so no crossing became a row.
 
-Mismatch: ``make mismatch`` runs convert at tt with five fixed-seed mismatch samples of every
-transistor (the kit gives cap_mim_m3_1 no per-instance mismatch, so the DAC's ratios stay ideal).
+Mismatch: ``make mismatch`` runs convert at tt with five fixed-seed mismatch samples on a clean
+clone of e17f1c9. Each sample draws every transistor and every unit capacitor of the arrays, whose
+per-instance term the kit applies in mismatch samples only (see Capacitor matching under Model).
+The first point of each range is the one converted right after a range change.
 
 .. list-table::
    :header-rows: 1
@@ -631,57 +633,56 @@ transistor (the kit gives cap_mim_m3_1 no per-instance mismatch, so the DAC's ra
      - codes (error, LSB), 1.6 Vpp
      - codes (error, LSB), 0.8 Vpp
    * - nominal
-     - 0.534
-     - 0.476
-     - 30
-     - 72 (-0.07), 197 (-0.21), 351 (+0.53), 470 (-0.41), 563 (+0.16), 719 (+0.21), 838 (-0.14), 952 (-0.08)
-     - 106 (+0.18), 227 (-0.42), 391 (-0.22), 471 (+0.48), 553 (+0.07), 655 (-0.03), 787 (+0.27), 896 (-0.33)
-   * - sample 1
-     - 0.534
-     - 0.415
-     - 30
-     - 74 (-0.07), 199 (-0.21), 353 (+0.53), 472 (-0.41), 565 (+0.16), 721 (+0.21), 840 (-0.14), 954 (-0.08)
-     - 108 (-0.17), 230 (+0.30), 393 (-0.41), 473 (+0.33), 555 (-0.03), 657 (-0.07), 789 (+0.30), 898 (-0.24)
-   * - sample 2
-     - 0.536
-     - 0.351
-     - 30
-     - 76 (+0.16), 201 (+0.02), 354 (-0.22), 474 (-0.16), 567 (+0.41), 722 (-0.54), 842 (+0.13), 956 (+0.19)
-     - 110 (+0.24), 231 (-0.30), 395 (-0.03), 474 (-0.29), 557 (+0.34), 659 (+0.29), 790 (-0.35), 900 (+0.10)
-   * - sample 3
-     - 0.162
-     - 0.437
-     - 30
-     - 74 (+0.00), 199 (+0.01), 352 (-0.05), 472 (+0.16), 564 (-0.16), 720 (+0.08), 839 (-0.12), 953 (+0.08)
-     - 107 (-0.22), 229 (+0.15), 393 (+0.31), 472 (-0.01), 554 (-0.44), 657 (+0.44), 788 (-0.30), 898 (+0.07)
-   * - sample 4
      - 0.297
      - 0.396
-     - 30
+     - 16
      - 72 (+0.17), 197 (-0.00), 350 (-0.30), 470 (-0.27), 563 (+0.27), 719 (+0.28), 838 (-0.09), 952 (-0.06)
      - 106 (+0.34), 227 (-0.27), 391 (-0.09), 470 (-0.40), 553 (+0.20), 655 (+0.09), 787 (+0.37), 896 (-0.24)
-   * - sample 5
+   * - sample 1
+     - 0.604
+     - 0.446
+     - 16
+     - 70 (+0.09), 195 (+0.04), 348 (-0.09), 468 (+0.05), 560 (-0.31), 716 (-0.14), 836 (+0.60), 949 (-0.25)
+     - 103 (-0.31), 225 (+0.05), 389 (+0.19), 468 (-0.14), 551 (+0.44), 653 (+0.30), 784 (-0.45), 894 (-0.08)
+   * - sample 2
+     - 0.460
+     - 0.351
+     - 16
+     - 76 (+0.26), 201 (+0.13), 354 (-0.11), 474 (-0.04), 566 (-0.46), 722 (-0.40), 842 (+0.27), 956 (+0.35)
+     - 110 (+0.24), 231 (-0.30), 395 (-0.03), 474 (-0.29), 557 (+0.34), 659 (+0.29), 790 (-0.35), 900 (+0.10)
+   * - sample 3
+     - 0.297
+     - 0.396
+     - 16
+     - 80 (+0.17), 205 (-0.00), 358 (-0.30), 478 (-0.27), 571 (+0.27), 727 (+0.28), 846 (-0.09), 960 (-0.06)
+     - 114 (+0.34), 235 (-0.27), 399 (-0.09), 478 (-0.40), 561 (+0.20), 663 (+0.09), 795 (+0.37), 904 (-0.24)
+   * - sample 4
      - 0.162
      - 0.398
-     - 30
+     - 16
+     - 75 (+0.00), 200 (+0.01), 353 (-0.05), 473 (+0.16), 565 (-0.16), 721 (+0.08), 840 (-0.12), 954 (+0.08)
+     - 108 (-0.21), 230 (+0.19), 394 (+0.40), 473 (+0.10), 555 (-0.30), 657 (-0.40), 789 (-0.09), 899 (+0.31)
+   * - sample 5
+     - 0.162
+     - 0.449
+     - 16
      - 71 (+0.00), 196 (+0.01), 349 (-0.05), 469 (+0.16), 561 (-0.16), 717 (+0.08), 836 (-0.12), 950 (+0.08)
-     - 104 (-0.21), 226 (+0.19), 390 (+0.40), 469 (+0.10), 551 (-0.30), 653 (-0.40), 785 (-0.09), 895 (+0.31)
+     - 104 (+0.01), 226 (+0.39), 389 (-0.45), 469 (+0.23), 551 (-0.18), 653 (-0.31), 785 (-0.03), 895 (+0.34)
 
-Every sample meets the 1.5 LSB limit, with 0.54 LSB at worst (sample 2, 1.6 Vpp). Each sample's
-codes shift together by up to four codes from the nominal run (about 3 mV at the top plates), which
-is the comparator's offset and which the offset fit takes out.
+Every sample meets the 1.5 LSB limit, with 0.60 LSB at worst (sample 1, 1.6 Vpp). Each sample's
+codes shift together by up to eight codes from the nominal run (about 6 mV at the top plates),
+which is the comparator's offset and which the offset fit takes out.
 
 Sampler with the comparator (design review R8): ``make sampler-comparator`` runs the sampling network
 with the comparator on the top plates, its latch in reset, and the drivers at each sample's ideal
 code, so the held plates sit within two top-plate LSB of zero, as at the converter's last bit. The
-held input of each sample is rebuilt from the residue and the code. At tt it reads 121.6 dB of
-SFDR, the same drive without the comparator 121.2 dB, and the sampler bench 119.0 dB. The
-comparator costs nothing measurable, but the figure lies 2.5 dB above the sampler bench's rather
-than within 1 dB of it, because the two drives leave different integration errors at this level
-(the largest spurs are on bins that are no harmonic). The risk that the run guards is a loss, so the
-criterion is that the comparator costs at most 1 dB of the sampler's SFDR, which this run meets;
-the item has left signoff/pending. These runs and the sampler bench's 119.0 dB were at
-reltol = 1e-5 on the tree of eaa3873.
+held input of each sample is rebuilt from the residue and the code. On a clean clone of e17f1c9 at
+tt it reads 121.66 dB of SFDR, the same drive without the comparator 121.16 dB, and the sampler
+bench 117.67 dB (reltol = 1e-4, as in CI). The comparator costs nothing measurable. The figures
+with the ideal-code drive lie above the sampler bench's because the two drives leave different
+integration errors at this level (the largest spurs are on bins that are no harmonic). The risk
+that the run guards is a loss, so the criterion is that the comparator costs at most 1 dB of the
+sampler's SFDR, which this run meets.
 
 Model
 -----
@@ -925,14 +926,15 @@ larger slip than a tenfold resistor.
 
 With the latch term divided by the preamp gain, a gain slip was tried as well: the preamp's loads
 drawn at a tenth of their length, in cells/preamp.sp and layout/comparator.tcl together
-(tests/faults/preamp_short_loads.patch, which passes DRC and LVS and gives a preamp gain of 1.37
-at tt against 10.98). cmp_noise then refuses its spectrum, which has not rolled off by 10 GHz (4.4
-to 6.1 % of the power beyond it against the 3 % bound), so the model bench stops at every corner and
-a fault run would count a crash, not a catch. Integrated with a one-pole tail outside the bench, the
-model reads 52.58, 52.62 and 52.30 dB at tt, ss_cold and ff_hot, about 2.5 dB under the limit, so
-this slip gives no 5 dB margin either. The fault stays the bootstrap capacitor at a tenth. It fails
-sndr_narrow by 21 dB at ss_cold, and signoff's fault run catches it there. The every-corner margin
-that the review asked for is not met and stands in signoff/pending as a listed miss.
+(tests/faults/preamp_short_loads.patch, which passes DRC and LVS). ``make preamp-short-loads`` runs
+cmp_noise on a clean clone of e17f1c9 with it: the preamp gain reads 1.37, 1.27 and 1.44 at tt,
+ss_cold and ff_hot, and cmp_noise refuses its spectrum at every corner, because it has not rolled
+off by 10 GHz (5.0, 4.4 and 6.0 % of the power beyond it against the 3 % bound). The model bench
+then stops at every corner, and a fault run would count a crash, not a catch. The fault stays the bootstrap
+capacitor at a tenth, which signoff's fault run catches at ss_cold. No slip tried (the table
+above) drops sndr_narrow under 50 dB at ff_hot, where the best is the grounded bootstrap
+capacitor's 56.84 dB, so the every-corner margin that the review asked for is not met and stands
+in signoff/pending as a listed miss.
 
 Timed benches
 -------------

@@ -75,12 +75,18 @@ so the errors include quantization. The noise figures are `.noise` estimates of 
 latch as its load, as the specification defines them; ngspice has no periodic noise analysis. The
 sampler's SFDR is that of a noiseless transient, so it shows linearity, not margin in silicon.
 
-Runs outside CI (design notes): every block's shortest bench at the corner crossings, the converter
-at the crossings and with five fixed-seed mismatch samples, the sampler with the comparator attached
-at ideal codes, a converter with two LSB drivers swapped, and the model's DNL and INL with seeded
+Runs outside CI (design notes, each naming its commit): every block's shortest bench at the corner
+crossings, the converter at the crossings and with five fixed-seed mismatch samples, the sampler
+with the comparator attached at ideal codes, a converter with two LSB drivers swapped, the model
+bench under five design slips, the preamp with short loads, the model's DNL and INL with seeded
 capacitor mismatch (`make linearity` with the kit's 0.219 % unit sigma: at most 0.125 LSB DNL and
 0.066 LSB INL over six seeds), the input charge and capacitance, the sampler with 1 to 10 kOhm of
-source resistance, and the model's slips on a convert run.
+source resistance, the model's slips on a convert run, the converter at ss_cold with the routed
+logic's delays and 45 % duty, the routed logic timed under constraint slips, and the latch's
+integration window.
+
+signoff's DRC of the drawn comparator runs the kit's rules without the antenna and density rules,
+as each of its runs notes, so neither is checked yet.
 
 Listed misses in `signoff/pending`: the model's planted fault fails sndr_narrow at ss_cold only
 (33.98 dB), not 5 dB under the limit at every corner as the design review asked; and the
@@ -117,9 +123,11 @@ then `signoff run` on each configuration in signoff/, and prints the open items 
 `make layout-png` redraws doc/comparator_layout.png from the built GDS (with `$PYTHON_EXE`, which
 has the klayout module). The runs outside CI are `make crossings`, `make crossings-convert`,
 `make sampler-comparator`, `make mismatch`, `make linearity`, `make input-charge`,
-`make source-resistance` and `make model-slips` (after `make convert`); they write under build/runs/.
-`make flow` runs the stock flow on the logic (build/flow), and `make model-test` the model's
-testbench. `python3 tools/plot_datasheet.py` redraws the datasheet's curves from the run folders
+`make source-resistance`, `make model-slips` (after `make convert`), `make lsb-swap`,
+`make model-fault-slips`, `make preamp-short-loads`, `make routed-timing` and, after `make flow`,
+`make sta-slips` and `make routed-delays`; they write under build/runs/. The latch's window is
+`signoff sim runs/outside_ci.toml latch_window --schematic`. `make flow` runs the stock flow on the
+logic (build/flow), and `make model-test` the model's testbench. `python3 tools/plot_datasheet.py` redraws the datasheet's curves from the run folders
 that it is given (it needs matplotlib, from requirements-plots.txt).
 
 ## Required tools

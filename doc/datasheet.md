@@ -92,13 +92,12 @@ replica's return moves VREFP by at most 70 uV, a gain error of 0.09 LSB.
 While tracking, each input sees its sampling groups through the bootstrapped input legs. The
 charge that the bottom plates bring from the last conversion is kicked back into the source at the
 start of track. The figures come from `make input-charge` (the converter on transistors at tt with
-100 Ohm a side, run on the tree before the comparator's mirror wiring, which does not touch the
-input path) and `make source-resistance` (the sampler bench's drive at tt with more source
-resistance, run on 217ffe3).
+100 Ohm a side) and `make source-resistance` (the sampler bench's drive at tt with more source
+resistance), both on a clean export of 8a6e90b.
 
 | parameter | 0.8 Vpp range | 1.6 Vpp range |
 |---|---|---|
-| input capacitance a side while tracking, from a 10 mV step | 9.71 pF | 4.82 pF |
+| input capacitance a side while tracking, from a 10 mV step | 9.70 pF | 4.85 pF |
 | charge drawn from each input over a track phase, at 0 and ±90 % of full scale | 0.27 to 0.28 pC | up to 1.12 pC |
 | peak current into each input at the start of track, 100 Ohm a side | 0.73 mA | 0.70 mA |
 | tracking window | 500 ns (cycles 0 to 3 at 8 MHz) | 500 ns |
