@@ -76,7 +76,7 @@ alone needs only a 10 ns RST_N pulse with no CLK edge (reset test, RTL and gate 
 
 | requirement | value |
 |---|---|
-| source resistance of each reference | at most 10 Ohm, with 1 nF at the pin (bits 8 to 6 then settle within 0.25 LSB by their strobe) |
+| source resistance of each reference | at most 10 Ohm, with 1 nF at the pin, as in every bench; other sources are not characterized |
 | capacitance switched at each reference pin | the bottom plates of the whole array, 9.5 pF a side, redistributed at every bit trial |
 | VREFP sink current under reset | 3.16 to 6.17 uA over the corners (4.47 uA at tt, .ci/run of 217ffe3), the bias block's cascode-gate replica returning into the pin |
 | VREFP net DC current while converting, positive when the pin sinks | -0.60 to 3.58 uA (1.34 uA at tt), the replica's return less the DAC's charge |
@@ -144,7 +144,6 @@ figure is `.ci/run` on a clean clone of commit 217ffe3.
 | supply power at 500 kS/s | at most 0.35 mW | 0.121 mW | 0.168 mW | 0.244 mW | extracted comparator, schematic rest; logic gate-level at tt |
 | logic setup slack at 8 MHz, 5 % derate | at least 0 | | | 2.30 ns (slow corner) | routed logic |
 | logic hold slack, 5 % derate | at least 0 | | | 0.184 ns (fast corner) | routed logic |
-| comparator area (drawn cell's bounding box) | | | 4127 um^2 (45.9 x 90.0 um) | | layout |
 
 The SNDR rows hold the preamplifier's `.noise` figure, integrated over its noise bandwidth, and add
 the latch's noise as a hand estimate (0.69 mV at the latch's input, over the preamp gain of the same
@@ -152,6 +151,21 @@ run), because ngspice has no periodic noise analysis. The model draws the capaci
 seed 1 with the kit's sigma at the corner. The DC points lie at spread fractions of their codes, so the DC errors
 include quantization. The sampling network's SFDR is that of a noiseless transient and shows its
 linearity, not its margin in silicon.
+
+## Area
+
+Only the comparator and the logic are laid out. The rest is counted from the schematics and marked
+as not drawn.
+
+| part | area | source |
+|---|---|---|
+| comparator, drawn | 4127 um^2 | layout (signoff's cell area) |
+| SAR logic, routed | 4900 um^2 core in a 8100 um^2 die (90 x 90 um) | stock flow, flow/config.mk |
+| capacitor arrays, not drawn | 8192 um^2 of MIM plates (2 x 1024 units of 2 x 2 um); the drawn array with the kit's MIM spacing and edge dummies will be larger | unit count of cells/cdac.sp |
+| drivers, input legs, bootstrap gates, top-plate switches, bias and digbufs, not drawn | about 5600 um^2, four times their devices' 1400 um^2 of gate, diffusion, MIM and resistor area | estimate, `python3 tools/area_estimate.py` |
+
+The converter is therefore at least about 23000 um^2, before the array's spacing and the wiring
+between blocks.
 
 ## Power
 
