@@ -157,9 +157,15 @@ def run_ngspice(deck, run, timeout_minutes=50):
     return text
 
 
+# signoff runs a command bench as one job beside as many others as it has cores,
+# so a bench that started a deck on every core would crowd them several times
+# over, and each deck would then cost more CPU time.
+MOST_DECKS = 2
+
+
 def cores():
-    """Cores that this process may run on, which on a shared machine can be fewer than it has."""
-    return max(1, len(os.sched_getaffinity(0)))
+    """Decks that a bench runs at once: its cores, at most MOST_DECKS."""
+    return max(1, min(MOST_DECKS, len(os.sched_getaffinity(0))))
 
 
 def run_side_by_side(benches, run, header, netlist, main=None):
