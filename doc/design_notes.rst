@@ -415,6 +415,35 @@ Conversions
 - **Points split by rounding.** The convert post grouped conversions by their input rounded to
   1 uV, and at ff_hot -0.6865625 V sat on a rounding boundary, so one point became two and the
   post failed. Conversions are grouped by a 1 uV tolerance, and a test holds that case.
+- **No code converted after a range change.** The wide deck changed RANGE in conversion 8 and
+  stopped before the first flagged narrow code, so no DC point followed a range change. Each deck
+  now converts seven points of its own range, changes range in the middle of conversion 7, and
+  converts one point of the other range in conversion 9, the first flagged code after the change:
+  the most negative narrow point (-317 mV) in the wide deck and the most negative wide point
+  (-687 mV) in the narrow deck, so a range mix-up would be off by about 200 codes. Conversion 8
+  holds the deck's last point, which lies inside the new range with the opposite sign, so the
+  flagged conversion tracks across the middle of the range. Both ranges keep 8 points, the post
+  fails unless each deck flags exactly one code after its change, and the 16 DONE pulses now come
+  from 20 conversions. The narrow deck grows from 23.7 to 25.7 us and the longest deck stays at
+  25.7 us. Both points take their ideal codes (72 and 106) at every corner, and the errors, the
+  agreement and the DONE count are unchanged (CI run of 9ecc1aa).
+- **The logic's routed timing.** tools/routed_delays.py (``make routed-delays``, after ``make
+  flow``) times every logic output of the routed logic at the slow corner (ss, 1.60 V, -40 C,
+  with the flow's derate) and writes each output's delay beyond the bridges' 0.40 ns into a
+  generated block of cells/logic_io.sp, where ``logic_timing = 1`` applies it through one d_buffer
+  an output; with the default 0 each buffer adds 1 ps and d_cosim 249 ps, so the decks keep their
+  250 ps. The controls arrive 1.84 to 2.70 ns after their CLK edge. dn[k] comes from a set flop
+  that rises late and falls early, so in every group the falling control leads the rising one by
+  0.11 to 0.53 ns and the drivers break before they make. ``make routed-timing`` converts at
+  ss_cold with CLK at 45 % duty and these delays: the 16 codes, the errors and the DONE count
+  equal the normal ss_cold run's, and the reference currents move by 2 nA at most (on the tree of
+  e17f1c9 before its commit). The capdrv_overlap deck skews the MSB driver's up and dn: at the
+  routed skew 0.12 fC passes from VREFP to VREFN at ss_cold, against 39, 155 and 467 fC with the
+  rising control 0.5, 1 and 2 ns ahead (146 to 1043 fC at ff_hot). At equal times the switch
+  thresholds alone keep the pull-up and pull-down apart, so capdrv is left as it is. OpenSTA gives
+  no path for a data check between two output ports, so the constraints cannot bound this skew;
+  tools/routed_delays.py fails when a group's rising control leads, whether it writes the delays
+  or only checks them (``--check``); ``make routed-delays`` runs it, CI does not.
 - **Two LSB drivers swapped (recorded run outside CI).** Swapping the drivers of bits 0 and 1
   cannot give more than 1.5 LSB on any set of points, because code 4k + 1 then never appears and
   a point is off by one code at most, so the points are checked against a swap of bits 1 and 2.
@@ -477,10 +506,10 @@ Comparator before and after extraction
 
 The same benches on the comparator's schematic (``signoff sim signoff/mosnib.toml cmp_noise
 cmp_delay --schematic``, and cmp_offset with ``--schematic``) and on its extraction (the same
-command without ``--schematic``). The schematic column is from the run of eaa3873 (the cells have
-not changed since); the extracted one is from ``.ci/run`` of 217ffe3, with the mirror wiring. The
-extraction adds 284.5 fF of wiring in all, about 18.5 fF on each preamp output and 9 to 14 fF on
-each latch node.
+command without ``--schematic``). The schematic column is from those commands on a clean clone
+of 9ecc1aa, the extracted one from ``.ci/run`` of 9ecc1aa, with the mirror wiring and the equal
+supply metal of the loads. The extraction adds about 285 fF of wiring in all, about 18.5 fF on
+each preamp output and 9 to 14 fF on each latch node.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +534,7 @@ each latch node.
      - tt / ss_cold / ff_hot
      - 10.97 / 10.45 / 11.26
      - 10.97 / 10.17 / 11.43
-   * - decision time at 0.4 mV, ns (schematic: +0.4 mV only; extracted: the slower polarity)
+   * - decision time at 0.4 mV, the slower polarity, ns
      - tt / ss_cold / ff_hot
      - 0.41 / 0.56 / 0.33
      - 1.32 / 2.01 / 1.02
@@ -513,10 +542,10 @@ each latch node.
      - ss_cold
      - 0.56
      - 2.01
-   * - offset sigma, 30 samples, mV
+   * - offset sigma, 30 samples (offset search), mV
      - tt
      - 1.72
-     - 2.29
+     - 2.27
    * - decision_time_drawn (``signoff run signoff/comparator.toml``), ns
      - tt / ss_cold / ff_hot
      - 
@@ -525,7 +554,7 @@ each latch node.
 The wiring lowers the noise, because the extra load lowers the noise bandwidth more than it
 changes the gain, so the stretch of 150 uV is now met at tt and ss_cold and missed only at ff_hot
 (162.1 uV). The decision time triples with the latch's wiring and stays under an eighth of the limit. The
-offset sigma on the extraction is 2.29 mV, above the 2.1 mV budget of the architecture and under the 4 mV limit.
+offset sigma on the extraction is 2.27 mV, above the 2.1 mV budget of the architecture and under the 4 mV limit.
 
 Corners and mismatch
 --------------------
@@ -939,60 +968,96 @@ in signoff/pending as a listed miss.
 Timed benches
 -------------
 
-From ``.ci/run`` on a clean clone of 217ffe3 with an empty HOME, pinned to cores 2 to 7 (six cores)
-while the two-core run below held cores 0 and 1: 45.3 minutes in all and 233.5 CPU-minutes (user
-and system time of every process), which is 29.2 minutes over 8 cores. ``signoff run
-signoff/mosnib.toml`` took 35.7 minutes for the rows and 8.2 for the four faults, and the build,
-the tests and the comparator's configuration about a minute. Minutes are each run folder's time
-from its first file to its last, on six cores shared by up to a dozen ngspice runs, so they are
-longer than a bench takes alone: at tt on two cores, convert took 8.7 minutes alone, the model bench
-2.8 minutes on four cores (9.8 CPU-minutes) and the sampler bench 4.4 minutes on one. The critical
-path is convert at every corner (about 31 minutes here), then the model's fault at three corners. A run of 8c3a7f4 (documents only after 217ffe3) on all eight cores, with a clean-clone make convert beside it for its first 12 minutes, passed every row of
-mosnib.toml in 27.9 minutes, after about 3 minutes of build, tests and the comparator's
-configuration; with the faults the whole run read SIGNOFF PASS on both configurations in 35.8 minutes
-on 8 cores, over the 30-minute aim, and stays listed in signoff/pending.
+Both runs below are ``.ci/run`` on a clean clone with an empty HOME and a copy of the shared folder
+beside it, alone on this 8-core machine, timed by ``/usr/bin/time`` around the whole run (the total
+CPU time is the user and system time of every process it waited for).
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - wall, minutes
+     - CPU-minutes
+     - CPU over 8 cores, minutes
+     - signoff's rows, faults (mosnib), minutes
+   * - 4697448 (before the checks that can fail)
+     - 15.5
+     - 107.1
+     - 13.4
+     - 12.2, 2.4
+   * - 9ecc1aa
+     - 17.3
+     - 91.7
+     - 11.5
+     - 10.3, 5.8
+
+The CPU time fell by 15 minutes although the rows grew from 32 to 41 and the faults from four to
+six, because the offset search costs 7.4 CPU-seconds a sample against the ramp's 38, and because
+the command benches now run at most two of their decks at once. With a deck on every core each,
+the model and convert benches had put about 40 ngspice runs on the 8 cores at the start, and the
+same work then took more CPU time: the run of a676a9e, which differs from 9ecc1aa only in that
+limit, took 119.6 CPU-minutes and 18.8 minutes, with the same figures in values.csv.
+The critical path is still convert, now about 10 minutes a corner, and the faults phase grew,
+because the model bench of the bootstrap fault runs two decks at a time at each corner. Both the
+critical path and the CPU time over 8 cores stay under the 30-minute aim, so the listed miss
+ci_critical_path_8_cores left signoff/pending. On two cores the CPU time alone gives about
+46 minutes.
+
+Minutes below are each run folder's span from its first file to its last in the run of 9ecc1aa,
+with up to about a dozen decks sharing the 8 cores, so they are longer than a bench takes alone.
+The CPU column is the bench run alone at tt (``signoff sim ... --corner tt``), where that was
+measured.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - corner
-     - minutes
-   * - convert (two transient decks, two DC decks and the offset deck, then the model)
+     - minutes in CI
+     - CPU-minutes alone at tt
+   * - convert (two transient decks, two DC decks and the offset search, then the model)
      - tt / ss_cold / ff_hot
-     - 31.5 / 30.9 / 30.8
+     - 10.1 / 9.9 / 9.7
+     - 7.6
    * - power
      - tt
-     - 24.8
-   * - model (six block decks, then the model)
+     - 5.8
+     - 2.0
+   * - model (seven block decks, then the model)
      - tt / ss_cold / ff_hot
-     - 10.5 / 10.3 / 5.9
+     - 3.7 / 4.0 / 3.6
+     - 3.7
    * - sampler_narrow
      - tt / ss_cold / ff_hot
-     - 10.0 / 8.8 / 6.9
+     - 4.7 / 4.3 / 2.7
+     - 
    * - sampler
      - tt / ss_cold / ff_hot
-     - 6.5 / 6.7 / 6.4
+     - 4.0 / 4.1 / 4.2
+     - 
    * - flow (stock flow on one core, timing at two corners)
      - none
-     - 8.3
+     - 3.8
+     - 
    * - boot_stress
      - tt / ss_cold / ff_hot
-     - 3.2 / 3.4 / 2.9
+     - 1.4 / 1.2 / 1.0
+     - 
    * - cmp_offset
      - tt, 30 mismatch samples
-     - 0.8 to 1.9 each
+     - 0.1 each
+     - 0.12 a sample
+   * - offset_agree
+     - tt, 2 mismatch samples
+     - 0.1 each
+     - 
    * - logic_bench
      - none
-     - 0.7
+     - 0.5
+     - 
    * - cmp_delay, cmp_noise, startup, switch_ron, preamp_op, logic_reset
      - each corner
      - under 0.2 each
+     - 
 
-On two cores: ``.ci/run`` on a clean clone of 217ffe3 with an empty HOME, pinned to cores 0 and 1
-with ``taskset -c 0,1``, at the same time as the run above, read SIGNOFF PASS on both
-configurations in 97.1 minutes, under the 120-minute limit. It used 192 CPU-minutes; signoff ran two
-benches at a time and convert two decks at a time. The rows took 85.4 minutes and the four faults
-10.2. Its first try, on 1f8b2f2 with two conversions a point and the sampler decks at reltol = 1e-5,
-was stopped after 54 minutes, when the run on six cores beside it showed 333 CPU-minutes in all.
 

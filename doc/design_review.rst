@@ -458,7 +458,11 @@ run. A reading of the changed architecture added B1 to B5, of which B1 and B3 co
      - Every record rerun by its make target, naming its commit; the design slips as patches in
        runs/slips with ``make lsb-swap`` and ``make model-fault-slips``.
      - the run records in the design notes
-     - RECORDS-X7
+     - yes: crossings, crossings-convert, mismatch, sampler-comparator and lsb-swap on a clean
+       clone of e17f1c9, input-charge and source-resistance on 8a6e90b, the model slips on 82a383a,
+       preamp-short-loads on e17f1c9; the LSB swap reads 2.02 and 2.07 LSB; the one-pole estimate of
+       the short-load slip, which had no script, is dropped; the MIM mismatch is stated once, in the
+       design notes under Capacitor matching
    * - X8
      - The datasheet lacked the area, the setup at 45 % duty, the output delays and RANGE's hold
        after DONE, and gave a settling claim with no run and two sign conventions.
@@ -478,7 +482,10 @@ run. A reading of the changed architecture added B1 to B5, of which B1 and B3 co
      - low
      - Timed again on a quiet machine, with the total CPU time.
      - the timed clean-clone runs
-     - TIMING-X10
+     - yes: a clean-clone ``.ci/run`` of 9ecc1aa alone on this 8-core machine read SIGNOFF PASS on
+       both configurations in 17.3 minutes with 91.7 CPU-minutes, against 15.5 minutes and 107.1
+       CPU-minutes for 4697448 on the same machine; the row left signoff/pending (design notes,
+       Timed benches)
    * - X11
      - The reset script passed empty and erroneous logs, tb_reset checked only unknown values,
        RANGE cases sat inside the 10 ns window, and cosim_check.sp ran nowhere.
@@ -511,4 +518,5 @@ run. A reading of the changed architecture added B1 to B5, of which B1 and B3 co
      - No key changes the label, so a pending row starting with "tool:" and
        tools/check_extracted_runs.py after the sign-off.
      - .ci/run's check and its tests
-     - yes: CHECK-X14
+     - yes: the clean-clone run of 9ecc1aa found every one of the comparator decks' runs on the
+       extraction; the tests feed the check a schematic comparator and a missing run, and both fail

@@ -78,11 +78,11 @@ alone needs only a 10 ns RST_N pulse with no CLK edge (reset test, RTL and gate 
 |---|---|
 | source resistance of each reference | at most 10 Ohm, with 1 nF at the pin, as in every bench; other sources are not characterized |
 | capacitance switched at each reference pin | the bottom plates of the whole array, 9.5 pF a side, redistributed at every bit trial |
-| VREFP sink current under reset | 3.16 to 6.17 uA over the corners (4.47 uA at tt, .ci/run of 217ffe3), the bias block's cascode-gate replica returning into the pin |
-| VREFP net DC current while converting, positive when the pin sinks | -0.60 to 3.58 uA (1.34 uA at tt), the replica's return less the DAC's charge |
-| VREFN net DC current while converting, positive when the pin sinks | 2.54 to 3.71 uA (3.08 uA at tt) |
+| VREFP sink current under reset | 3.16 to 6.17 uA over the corners (4.47 uA at tt, .ci/run of 9ecc1aa), the bias block's cascode-gate replica returning into the pin |
+| VREFP net DC current while converting, positive when the pin sinks | -0.40 to 3.71 uA (1.50 uA at tt), the replica's return less the DAC's charge |
+| VREFN net DC current while converting, positive when the pin sinks | 2.40 to 3.52 uA (2.92 uA at tt) |
 | power-up | VREFP must not lead VDD, because the pfet_01v8_lvt switches' p+ diffusions would forward-bias their n-wells |
-| reference power at 500 kS/s (negative: the pin sinks) | -2.47 uW from VREFP and -1.51 uW from VREFN at tt; every corner in Power |
+| power returned into each reference source at 500 kS/s, positive when the pin sinks | 2.47 uW into VREFP and 1.51 uW into VREFN at tt; every corner in Power |
 
 The VREFP source must therefore sink a few uA as well as supply the DAC's charge. Through 10 Ohm the
 replica's return moves VREFP by at most 70 uV, a gain error of 0.09 LSB.
@@ -118,39 +118,47 @@ charge.
 
 Minimum, typical (tt) and maximum over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The run of every
-figure is `.ci/run` on a clean clone of commit 217ffe3.
+figure is `.ci/run` on a clean clone of commit 9ecc1aa, unless the row says otherwise.
 
 | characteristic | limit | min | typ | max | source |
 |---|---|---|---|---|---|
-| SNDR, 0.8 Vpp, 240 kHz at -0.5 dBFS | at least 55 dB | 59.17 dB | 59.52 dB | 60.04 dB | model |
-| SNDR, 1.6 Vpp, same tone | stretch 58 dB | 59.28 dB | 59.71 dB | 60.10 dB | model |
-| SFDR, 0.8 Vpp |  | 80.06 dB | 80.54 dB | 81.49 dB | model |
-| SFDR, 1.6 Vpp |  | 79.92 dB | 80.80 dB | 80.80 dB | model |
-| ENOB, 0.8 Vpp and 1.6 Vpp | | 9.54, 9.56 | 9.59, 9.63 | 9.68, 9.69 | model |
+| SNDR, 0.8 Vpp, 240 kHz at -0.5 dBFS | at least 55 dB | 59.10 dB | 59.58 dB | 59.87 dB | model |
+| SNDR, 1.6 Vpp, same tone | stretch 58 dB | 59.16 dB | 59.49 dB | 59.92 dB | model |
+| SFDR, 0.8 Vpp |  | 80.66 dB | 80.93 dB | 81.65 dB | model |
+| SFDR, 1.6 Vpp |  | 81.08 dB | 81.08 dB | 81.43 dB | model |
+| ENOB, 0.8 Vpp and 1.6 Vpp | | 9.53, 9.53 | 9.60, 9.59 | 9.65, 9.66 | model |
 | DC error after gain and offset fit, 0.8 Vpp, 8 points | at most 1.5 LSB | 0.396 LSB | 0.396 LSB | 0.396 LSB | extracted comparator, schematic rest |
 | DC error after gain and offset fit, 1.6 Vpp, 8 points | at most 1.5 LSB | 0.297 LSB | 0.297 LSB | 0.297 LSB | extracted comparator, schematic rest |
 | model against transistors, 16 DC points, largest code difference | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model (noise off), extracted comparator, schematic rest |
 | model against transistors, top-plate residue at the same code | at most 0.1 mV | 0.000 mV | 0.001 mV | 0.002 mV | same |
+| model's comparator against the transistors' decisions, 16 trials on each of 2 mismatch samples | 0 | | 0 | | model and extracted comparator, tt |
 | sampling network SFDR, 1.6 Vpp, 242 kHz | at least 68 dB | 109.08 dB | 117.67 dB | 117.67 dB | schematic, reltol 1e-4 |
 | sampling network SFDR, 0.8 Vpp, 242 kHz | at least 68 dB | 102.70 dB | 102.70 dB | 118.21 dB | schematic, reltol 1e-4 |
 | comparator input-referred noise (.noise, latch excluded) | at most 250 uV rms | 121.9 uV | 143.5 uV | 162.1 uV | extracted |
-| latch noise over the preamp gain, at the comparator input |  | 60.4 uV | 62.9 uV | 67.8 uV | hand estimate of 0.69 mV at the latch over the cmp_noise gain |
+| latch noise over the preamp gain, at the comparator input |  | 70.0 uV | 72.9 uV | 78.6 uV | hand estimate of 0.80 mV at the latch over the cmp_noise gain |
 | comparator decision time at 0.4 mV overdrive, slower polarity | at most 15 ns | 1.02 ns | 1.32 ns | 2.01 ns | extracted |
-| comparator offset sigma, 30 mismatch samples | at most 4 mV | | 2.29 mV | | extracted, tt only |
+| comparator offset sigma, 30 mismatch samples | at most 4 mV | | 2.27 mV | | extracted, tt only (below) |
+| comparator offset, nominal trip point (inp - inn) | | -0.059 mV | -0.059 mV | -0.051 mV | extracted, offset search |
 | top-plate attenuation Ctot / (Ctot + Cpar) |  | 0.948 | 0.958 | 0.965 | schematic array, extracted comparator |
 | array capacitance a side |  | 7.70 pF | 9.47 pF | 11.51 pF | schematic array |
 | sampler gain, both ranges | | 0.99987 | 0.99990 | 0.99993 | schematic |
-| DNL, INL from capacitor mismatch (kit's sigma, 0.219 %), 6 seeds, noise off | | | | 0.125 LSB, 0.066 LSB | model |
-| supply power at 500 kS/s | at most 0.35 mW | 0.121 mW | 0.168 mW | 0.244 mW | extracted comparator, schematic rest; logic gate-level at tt |
+| DNL, INL from capacitor mismatch (kit's sigma, 0.219 %), 6 seeds, noise off | | | | LINEARITY | model, `make linearity` |
+| supply power at 500 kS/s, +0.2 V DC input in the 0.8 Vpp range | at most 0.35 mW | 0.121 mW | 0.168 mW | 0.244 mW | extracted comparator, schematic rest; logic gate-level at tt |
 | logic setup slack at 8 MHz, 5 % derate | at least 0 | | | 2.30 ns (slow corner) | routed logic |
 | logic hold slack, 5 % derate | at least 0 | | | 0.184 ns (fast corner) | routed logic |
+| worst setup slack of comp, RANGE, RST_N (recovery), the analog controls, DOUT and DONE | at least 0 | | | 32.43, 9.20, 9.71, 2.30, 7.89 ns | routed logic, slow and fast corners |
 
 The SNDR rows hold the preamplifier's `.noise` figure, integrated over its noise bandwidth, and add
-the latch's noise as a hand estimate (0.69 mV at the latch's input, over the preamp gain of the same
-run), because ngspice has no periodic noise analysis. The model draws the capacitor mismatch of
-seed 1 with the kit's sigma at the corner. The DC points lie at spread fractions of their codes, so the DC errors
-include quantization. The sampling network's SFDR is that of a noiseless transient and shows its
-linearity, not its margin in silicon.
+the latch's noise as a hand estimate (0.80 mV at the latch's input, the largest of the three
+corners', over the preamp gain of the same run), because ngspice has no periodic noise analysis.
+The model draws the capacitor mismatch of seed 1 with the kit's sigma at the corner and takes the
+comparator's nominal trip point at the corner. Every DC point lies a fraction of an LSB above the
+transition into its code, and every code equals the floor of its ideal value, so the DC errors are
+the points' own quantization; the residue row, which compares the top plates after the last
+decision, is the finer check of the transistors against the model. The sampling network's SFDR is
+that of a noiseless transient and shows its linearity, not its margin in silicon. The offset sigma
+is given at tt only, because signoff draws its fixed-seed mismatch samples at the typical corner;
+the nominal trip point is given at every corner.
 
 ## Area
 
@@ -169,17 +177,19 @@ between blocks.
 
 ## Power
 
-At 500 kS/s, averaged over two conversions. The tt figures come from `.ci/run` of 217ffe3 (the
-power row runs at tt only); ss_cold and ff_hot from the same bench outside CI (`signoff sim
-signoff/mosnib.toml power --corner ss_cold,ff_hot` on 217ffe3). The logic's share is the gate-level
-power of the synthesized netlist with the typical library in every column.
+At 500 kS/s, averaged over two conversions with a +0.2 V DC input in the 0.8 Vpp range. The tt
+figures come from `.ci/run` of 9ecc1aa (the power row runs at tt only); ss_cold and ff_hot from the
+same bench outside CI (`signoff sim signoff/mosnib.toml power --corner ss_cold,ff_hot` on a clean
+clone of 9ecc1aa). The logic's share is the gate-level power of the synthesized netlist with the
+typical library in every column. Power at a reference pin is counted, like its current, positive
+when the pin sinks, that is when the converter returns power into the reference source.
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | whole converter from VDD, analog and logic, uW | 121 | 168 | 244 |
 | of which the logic, uW | 22 | 22 | 22 |
-| VREFP (negative: the pin sinks), uW | -0.55 | -2.47 | -4.75 |
-| VREFN (negative: the pin sinks), uW | -1.82 | -1.51 | -1.24 |
+| returned into the VREFP source, uW | 0.55 | 2.47 | 4.75 |
+| returned into the VREFN source, uW | 1.82 | 1.51 | 1.24 |
 
 ## Sources
 
@@ -187,27 +197,29 @@ power of the synthesized netlist with the typical library in every column.
   model bench simulates the extracted comparator's `.noise`, the sampling network on a 16-sample
   tone at 7/16 of the sample rate in each range (second and third harmonic coefficients), and the
   array with the comparator on a DC input (gain, offset, attenuation), and the array alone for its
-  capacitance and the kit's unit sigma at the corner; it takes the temperature from the run and the
-  preamp gain from the cmp_noise deck, and then converts 2048 samples of a coherent sine in each
-  range with fixed seeds.
+  capacitance and the kit's unit sigma at the corner, and the comparator's offset search for its trip
+  point; it takes the temperature from the run and the preamp gain from the cmp_noise deck, and then
+  converts 2048 samples of a coherent sine in each range with fixed seeds.
 - **Extracted.** The comparator's layout, extracted by Magic (capacitance only).
 - **Schematic.** Hand-written SPICE with junction areas and estimated wire loads.
 
 ## Curves
 
-- doc/timing.png: CLK, RANGE, DOUT and DONE from the convert bench at tt (see Timing).
+- doc/timing.png: CLK, RST_N, RANGE, DOUT and DONE from the convert bench at tt (see Timing).
 - doc/model_spectrum.png: the model's spectrum in each range at tt.
 - doc/linearity.png: DNL and INL of one capacitor-mismatch seed in each range (`make linearity`).
 - doc/comparator_noise.png: the comparator's output noise density over its DC gain at tt (cmp_noise).
 - doc/comparator_layout.png: the comparator's layout.
 
 `python3 tools/plot_datasheet.py` redraws the first four from the run folders that it is given
-(matplotlib, from requirements-plots.txt). They were drawn from `.ci/run` of 217ffe3 at tt and
-from `make linearity` on its model.
+(matplotlib, from requirements-plots.txt). They were drawn from `.ci/run` of 9ecc1aa at tt and
+from `make linearity` on the same commit.
 
 ## Listed misses
 
 - The stretch row for comparator noise (150 uV) is missed at ff_hot (162.1 uV).
 - The planted fault in the bootstrap capacitor drops the 0.8 Vpp SNDR to 33.98 dB at ss_cold only;
-  it is not 5 dB under the limit at tt and ff_hot, and no other slip tried gives that margin
-  (design notes).
+  it is not 5 dB under the limit at tt and ff_hot, and no other slip tried gives that margin at
+  ff_hot (design notes).
+- signoff labels the comparator's rows "met on the schematic" although their runs hold its
+  extraction; `.ci/run` checks the runs' netlists instead (README).
