@@ -718,7 +718,7 @@ Model
 
 The model (model/mosnib_analog.sv) takes its parameters from block decks that the model and convert
 benches run at their own corner on the extracted comparator. The table holds them from ``.ci/run``
-on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 conversions of a 240 kHz sine at
+on a clean clone of 9ecc1aa, with the model's figures on 2048 conversions of a 240 kHz sine at
 -0.5 dBFS in each range (seed 1, which also draws the capacitor mismatch).
 
 .. list-table::
@@ -741,17 +741,17 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
      - 0.2094
      - 0.2287
    * - preamp noise (cmp_noise deck), uV rms
-     - 143.51
+     - 143.52
      - 121.87
-     - 162.11
+     - 162.12
    * - preamp DC gain (cmp_noise deck)
      - 10.969
      - 10.172
      - 11.430
-   * - latch noise over that gain, uV rms
-     - 62.91
-     - 67.84
-     - 60.37
+   * - latch noise (0.80 mV) over that gain, uV rms
+     - 72.94
+     - 78.65
+     - 69.99
    * - attenuation Ctot / (Ctot + Cpar)
      - 0.95807
      - 0.96514
@@ -765,21 +765,21 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
      - -2.59e-05 / -6.77e-06
      - -2.71e-05 / -5.83e-06
    * - SNDR, 0.8 Vpp / 1.6 Vpp, dB
-     - 59.52 / 59.71
-     - 60.04 / 60.10
-     - 59.17 / 59.28
+     - 59.58 / 59.49
+     - 59.87 / 59.92
+     - 59.10 / 59.16
    * - SFDR, 0.8 Vpp / 1.6 Vpp, dB
-     - 80.54 / 80.80
-     - 81.49 / 79.92
-     - 80.06 / 80.14
+     - 80.93 / 81.08
+     - 81.65 / 81.29
+     - 80.66 / 81.43
    * - ENOB, 0.8 Vpp / 1.6 Vpp
-     - 9.59 / 9.63
-     - 9.68 / 9.69
-     - 9.54 / 9.56
-   * - comparator offset given to the model (convert), mV
-     - +0.0005
-     - +0.0007
-     - +0.0004
+     - 9.60 / 9.59
+     - 9.65 / 9.66
+     - 9.53 / 9.53
+   * - comparator offset given to the model (model and convert, vos = -trip), mV
+     - +0.0586
+     - +0.0508
+     - +0.0586
    * - model against transistors, codes / residue (convert)
      - 0 LSB / 0.001 mV
      - 0 LSB / 0.000 mV
@@ -893,7 +893,8 @@ on a clean clone of 217ffe3 (on cores 2 to 7), with the model's figures on 2048 
   and ``make linearity`` name the nominal value from the kit, and the model bench takes the corner's
   value from its array deck. In the kit this term is active only in mismatch samples: a plain
   corner run holds every unit at nominal, and every fixed-seed mismatch sample of a bench that holds
-  cdac varies its units. ``make linearity`` (six seeds a range, ramp step 1/32 LSB, noise off):
+  cdac varies its units. ``make linearity`` on a clean clone of 9ecc1aa (six seeds a range, ramp
+  step 1/32 LSB, noise off):
 
   .. list-table::
      :header-rows: 1

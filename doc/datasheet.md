@@ -38,8 +38,9 @@ seeing DONE gets the new range one conversion later, and that conversion raises 
 ![Timing from the convert bench](timing.png)
 
 doc/timing.png is drawn from the wide convert deck (transistors, with the real logic co-simulated)
-around its change to the narrow range. It marks the RANGE capture edge and the time from DOUT
-loading to DONE rising.
+at the release of RST_N, whose first conversion raises no DONE, and around its change to the narrow
+range. It marks the RANGE capture edge and the time from the CLK edge that loads DOUT to DONE
+rising, each read from the run.
 
 | parameter | value | note |
 |---|---|---|
@@ -142,7 +143,7 @@ figure is `.ci/run` on a clean clone of commit 9ecc1aa, unless the row says othe
 | top-plate attenuation Ctot / (Ctot + Cpar) |  | 0.948 | 0.958 | 0.965 | schematic array, extracted comparator |
 | array capacitance a side |  | 7.70 pF | 9.47 pF | 11.51 pF | schematic array |
 | sampler gain, both ranges | | 0.99987 | 0.99990 | 0.99993 | schematic |
-| DNL, INL from capacitor mismatch (kit's sigma, 0.219 %), 6 seeds, noise off | | | | LINEARITY | model, `make linearity` |
+| DNL, INL from capacitor mismatch (kit's sigma, 0.219 %), 6 seeds, noise off | | | | 0.125 LSB, 0.066 LSB | model, `make linearity` on 9ecc1aa |
 | supply power at 500 kS/s, +0.2 V DC input in the 0.8 Vpp range | at most 0.35 mW | 0.121 mW | 0.168 mW | 0.244 mW | extracted comparator, schematic rest; logic gate-level at tt |
 | logic setup slack at 8 MHz, 5 % derate | at least 0 | | | 2.30 ns (slow corner) | routed logic |
 | logic hold slack, 5 % derate | at least 0 | | | 0.184 ns (fast corner) | routed logic |
