@@ -137,7 +137,8 @@ Logic and co-simulation
   1930.89 ns routed at 55 % duty and 1921.25 ns from the bounds.
 - **Reset values.** tb_reset checked only for unknown outputs. It now also checks every output
   against its reset value while RST_N is low (top_on 1, track_h and track_l 0, latch_clk 0, up 0,
-  dn all 1, up_dummy 0, dn_dummy 1, DONE 0, DOUT 0), with its own row (11 samples, 0 wrong). The
+  dn all 1, up_dummy 0, dn_dummy 1, DONE 0, DOUT 0), with its own row (11 samples, 0 wrong); with dn[9]'s reset value changed in a copy of the RTL it
+  reads 1 wrong value (tests/cases/logic_reset/wrong_dn.log), and the script fails. The
   reset script fails on a log with no samples, one with only the count line and one with an error
   line, each a case in tests/cases/logic_reset.
 - **RANGE cases inside the contract's window.** Some RANGE changes of the logic and model
@@ -870,8 +871,9 @@ on a clean clone of 9ecc1aa, with the model's figures on 2048 conversions of a 2
   netlist whose trip point was found (the kit draws mismatch in netlist order, so another deck's
   sample would be another comparator). Seeds 1 and 2 trip at +3.387 and -2.160 mV and agree on every
   trial; with the sign flipped (the planted fault model_offset_sign) they differ on 8 and 6. A
-  second row fails when a sample's trip point is under 1 mV. signoff asks for two samples or more,
-  so both rows take two.
+  second row fails when a sample's trip point is under 1 mV: run without mismatch (``signoff sim
+  signoff/mosnib.toml offset_agree --corner tt --samples 0`` on a clean clone of 9ecc1aa) the deck
+  reads 0.059 mV. signoff asks for two samples or more, so both rows take two.
 - **Parameters that never reached the model.** The model kept a default for every plusarg, so a
   model that ignored +alpha passed every row. Every parameter is now required (a missing one stops
   the model with its name), and the model prints each as it reads it. The model and convert
