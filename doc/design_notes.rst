@@ -280,10 +280,9 @@ Comparator layout
   The wiring grew from 247.7 to 284.5 fF in all and the cell from 3962 to 4127 um^2.
 - **Imbalance left on po and pn.** The 0.9 % on po and pn comes from the latch's ABBA order, where
   po takes the outer fingers beside the vss dummies and the clock device: with A and B exchanged in
-  the latch's input row both this imbalance and the trip point change sign. cmp_delay at tt decides
-  both polarities down to 0.1 mV, and the trip point after an opposite decision lies between
-  -0.1 and -0.05 mV, against -0.2 to -0.1 mV before (runs at 0.2, 0.1, 0.05 and 0.02 mV of
-  overdrive, outside CI).
+  the latch's input row both this imbalance and the trip point change sign. cmp_delay decides both
+  polarities at 0.4 mV at every corner, and the offset search puts the nominal trip point at
+  -0.059 mV at tt (see Offset read off a grid, under Model).
 - **Unequal supply metal on the loads.** Each load's VDD end ran to the vdd spine on the right, so
   po's end crossed about 34 um of metal 2 and pn's about 11 um (about 16.5 against 5.4 Ohm), which
   a capacitance-only extraction cannot show; at the loads' 30 uA that is about 30 uV of input
