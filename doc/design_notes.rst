@@ -278,7 +278,7 @@ Comparator layout
        - -0.01 fF, -0.10 %
 
   The wiring grew from 247.7 to 284.5 fF in all and the cell from 3962 to 4127 um^2.
-- **Imbalance left on po and pn.** The 0.9 % on po and pn comes from the latch's ABBA order, where
+- **Imbalance left on po and pn.** The 0.8 % on po and pn comes from the latch's ABBA order, where
   po takes the outer fingers beside the vss dummies and the clock device: with A and B exchanged in
   the latch's input row both this imbalance and the trip point change sign. cmp_delay decides both
   polarities at 0.4 mV at every corner, and the offset search puts the nominal trip point at
