@@ -864,7 +864,7 @@ on a clean clone of 9ecc1aa, with the model's figures on 2048 conversions of a 2
   the result by 0.05 mV. These runs were on the tree of 82a383a before its commit.
 - **A mismatch sample rerun by hand.** signoff's run.sp of a mismatch sample, run by hand without
   the run's .spiceinit (ngbehavior and the other settings that signoff writes), draws another
-  sample: sample 1 of the offset deck tripped at -1.50 mV by hand against +3.45 mV under signoff.
+  sample: sample 1 of the offset deck tripped at -1.50 mV by hand against about +3.4 mV under signoff.
   Reruns of a sample go through ``signoff sim ... --samples N``.
 - **A model offset that nothing exercised.** Every nominal run trips within tens of uV, so a sign
   slip where the model's comparator adds its offset moved no code. The model's comparator is now a
