@@ -520,3 +520,10 @@ run. A reading of the changed architecture added B1 to B5, of which B1 and B3 co
      - .ci/run's check and its tests
      - yes: the clean-clone run of 9ecc1aa found every one of the comparator decks' runs on the
        extraction; the tests feed the check a schematic comparator and a missing run, and both fail
+   * - Y1
+     - The source-resistance bound used the typical array; at ss_cold (11.51 pF) 6.7 kOhm gives
+       78 ns, above 66 ns.
+     - low
+     - The datasheet says the bound holds at tt and scales with array capacitance.
+     - arithmetic
+     - no run; arithmetic only

@@ -104,7 +104,7 @@ resistance), both on a clean export of 8a6e90b.
 | tracking window | 500 ns (cycles 0 to 3 at 8 MHz) | 500 ns |
 | sampler SFDR at 242 kHz with 1 k, 3 k and 10 kOhm a side | 101.4, 98.4 and 98.0 dB | 117.5, 114.7 and 118.2 dB |
 | held amplitude at 10 kOhm a side against 100 Ohm | -2.2 % | -0.3 % |
-| largest source resistance a side for the tracking window (arithmetic, below) | 6.7 kOhm | 13.6 kOhm |
+| largest source resistance a side for the tracking window (arithmetic on the typical array, below; holds at tt, not at ss_cold) | 6.7 kOhm | 13.6 kOhm |
 
 The charge is drawn in the first few nanoseconds of the track phase, so a driver must settle it,
 together with the signal, within the 500 ns window. The SFDR row (68 dB) holds with 10 kOhm a side
@@ -112,8 +112,11 @@ in both ranges, the largest value run, because the source resistance and the hel
 a linear low-pass that costs gain and phase, not linearity. The tracking window sets the bound: a
 full-scale change between samples settles to half an LSB in 500 ns if the time constant is at most
 500 ns / ln(2^11) = 66 ns, which allows 6.7 kOhm a side with 9.7 pF and 13.6 kOhm with 4.8 pF,
-the input leg's 80 Ohm included. With more, each sample keeps part of the previous conversion's
-charge.
+the input leg's 80 Ohm included. Those are the typical array's values, so the figures hold at tt.
+At ss_cold the array is 11.51 pF a side (Characteristics), the time constant through 6.7 kOhm is
+78 ns, and a full-scale change does not settle to half an LSB: the source resistance must shrink in
+proportion to the array capacitance, to about 5.6 kOhm a side in the 0.8 Vpp range by the same
+arithmetic. With more, each sample keeps part of the previous conversion's charge.
 
 ## Characteristics
 
